@@ -50,8 +50,9 @@ C {lab_pin.sym} 420 -80 0 1 {name=l29 lab=avdd}
 C {lab_pin.sym} 380 -50 0 0 {name=l30 lab=vbp}
 C {lab_pin.sym} 420 -20 0 1 {name=l31 lab=xp}
 C {lab_pin.sym} 420 -50 0 1 {name=l32 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 550 0 0 {name=M9 l=2u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {tail, ten times the cmfb mirror diode for 300 uA, 0.3 V overdrive} 240 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 550 0 0 {name=M9 l=2u w=121u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail, 10.1 times the cmfb mirror diode for 300 uA, 0.3 V overdrive; the extra
+1 % centres the output common mode between ss and ff} 240 570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 520 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 180 550 0 0 {name=l34 lab=vtail}
 C {lab_pin.sym} 220 580 0 1 {name=l35 lab=avss}
@@ -73,111 +74,104 @@ C {lab_pin.sym} 1020 400 0 1 {name=l44 lab=avss}
 T {common-mode feedback} 1400 -260 0 0 0.4 0.4 {}
 T {the vcm-side drains are summed: with the inverting second stage
 the output-side drains would close a positive loop} 1400 -230 0 0 0.25 0.25 {}
+T {each output is sensed at the midpoint of a divider to vcm, so a pair sees
+half the swing and stays linear to 0.75 V per side} 1400 -180 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1400 650 0 0 {name=R3 w=1e-6 l=90e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 620 0 1 {name=l201 lab=outp}
+C {lab_pin.sym} 1400 680 0 1 {name=l202 lab=sp}
+T {divider, about 23 kohm each half, far above the 10 kohm feedback load} 1420 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 800 0 0 {name=R4 w=1e-6 l=90e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 770 0 1 {name=l203 lab=sp}
+C {lab_pin.sym} 1400 830 0 1 {name=l204 lab=vcm}
+C {sg13g2_pr/rppd.sym} 2000 650 0 0 {name=R5 w=1e-6 l=90e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 620 0 1 {name=l205 lab=outn}
+C {lab_pin.sym} 2000 680 0 1 {name=l206 lab=sn}
+C {sg13g2_pr/rppd.sym} 2000 800 0 0 {name=R6 w=1e-6 l=90e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 770 0 1 {name=l207 lab=sn}
+C {lab_pin.sym} 2000 830 0 1 {name=l208 lab=vcm}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 250 0 0 {name=M10 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cmfb pairs, long against offset, wide enough to keep
-their tails out of triode with the degeneration drop} 1440 270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 220 0 1 {name=l45 lab=cdum}
-C {lab_pin.sym} 1380 250 0 0 {name=l46 lab=outp}
-C {lab_pin.sym} 1420 280 0 1 {name=l47 lab=s1a}
-C {lab_pin.sym} 1420 250 0 1 {name=l48 lab=avss}
+C {lab_pin.sym} 1420 220 0 1 {name=l209 lab=cdum}
+C {lab_pin.sym} 1420 280 0 1 {name=l210 lab=s1a}
+C {lab_pin.sym} 1380 250 0 0 {name=l211 lab=sp}
+C {lab_pin.sym} 1420 250 0 1 {name=l212 lab=avss}
+T {cmfb pairs, long against offset} 1440 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 250 0 0 {name=M11 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 220 0 1 {name=l49 lab=csum}
-C {lab_pin.sym} 1680 250 0 0 {name=l50 lab=vcm}
-C {lab_pin.sym} 1720 280 0 1 {name=l51 lab=s1b}
-C {lab_pin.sym} 1720 250 0 1 {name=l52 lab=avss}
-C {sg13g2_pr/rppd.sym} 1420 400 0 0 {name=R1 w=1e-6 l=36e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-T {degeneration, about 10 kohm, widens the linear range toward the 0.75 V swing} 1440 420 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 370 0 1 {name=l53 lab=s1a}
-C {lab_pin.sym} 1420 430 0 1 {name=l54 lab=ct1}
-C {sg13g2_pr/rppd.sym} 1720 400 0 0 {name=R2 w=1e-6 l=36e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1720 370 0 1 {name=l55 lab=s1b}
-C {lab_pin.sym} 1720 430 0 1 {name=l56 lab=ct1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1550 550 0 0 {name=M12 l=2u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {3 units of vbn, 30 uA per pair} 1590 570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1570 520 0 1 {name=l57 lab=ct1}
-C {lab_pin.sym} 1530 550 0 0 {name=l58 lab=vbn}
-C {lab_pin.sym} 1570 580 0 1 {name=l59 lab=avss}
-C {lab_pin.sym} 1570 550 0 1 {name=l60 lab=avss}
+C {lab_pin.sym} 1720 220 0 1 {name=l213 lab=csum}
+C {lab_pin.sym} 1720 280 0 1 {name=l214 lab=s1b}
+C {lab_pin.sym} 1680 250 0 0 {name=l215 lab=vcm}
+C {lab_pin.sym} 1720 250 0 1 {name=l216 lab=avss}
+C {sg13g2_pr/rppd.sym} 1550 330 0 0 {name=R1 w=1e-6 l=100e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1550 300 0 1 {name=l217 lab=s1a}
+C {lab_pin.sym} 1550 360 0 1 {name=l218 lab=s1b}
+T {degeneration between the sources, about 26 kohm;
+the pair steers fully only past 0.5 V at its gates} 1570 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 500 0 0 {name=M12 l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 470 0 1 {name=l219 lab=s1a}
+C {lab_pin.sym} 1420 530 0 1 {name=l220 lab=avss}
+C {lab_pin.sym} 1380 500 0 0 {name=l221 lab=vbn}
+C {lab_pin.sym} 1420 500 0 1 {name=l222 lab=avss}
+T {1.5 units of vbn, 15 uA in each source;
+split tails keep the degeneration drop off their headroom} 1440 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 500 0 0 {name=M22 l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 470 0 1 {name=l223 lab=s1b}
+C {lab_pin.sym} 1720 530 0 1 {name=l224 lab=avss}
+C {lab_pin.sym} 1680 500 0 0 {name=l225 lab=vbn}
+C {lab_pin.sym} 1720 500 0 1 {name=l226 lab=avss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 250 0 0 {name=M13 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 220 0 1 {name=l61 lab=cdum}
-C {lab_pin.sym} 1980 250 0 0 {name=l62 lab=outn}
-C {lab_pin.sym} 2020 280 0 1 {name=l63 lab=s2a}
-C {lab_pin.sym} 2020 250 0 1 {name=l64 lab=avss}
+C {lab_pin.sym} 2020 220 0 1 {name=l227 lab=cdum}
+C {lab_pin.sym} 2020 280 0 1 {name=l228 lab=s2a}
+C {lab_pin.sym} 1980 250 0 0 {name=l229 lab=sn}
+C {lab_pin.sym} 2020 250 0 1 {name=l230 lab=avss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 250 0 0 {name=M14 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 220 0 1 {name=l65 lab=csum}
-C {lab_pin.sym} 2280 250 0 0 {name=l66 lab=vcm}
-C {lab_pin.sym} 2320 280 0 1 {name=l67 lab=s2b}
-C {lab_pin.sym} 2320 250 0 1 {name=l68 lab=avss}
-C {sg13g2_pr/rppd.sym} 2020 400 0 0 {name=R3 w=1e-6 l=36e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 370 0 1 {name=l69 lab=s2a}
-C {lab_pin.sym} 2020 430 0 1 {name=l70 lab=ct2}
-C {sg13g2_pr/rppd.sym} 2320 400 0 0 {name=R4 w=1e-6 l=36e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2320 370 0 1 {name=l71 lab=s2b}
-C {lab_pin.sym} 2320 430 0 1 {name=l72 lab=ct2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2150 550 0 0 {name=M15 l=2u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2170 520 0 1 {name=l73 lab=ct2}
-C {lab_pin.sym} 2130 550 0 0 {name=l74 lab=vbn}
-C {lab_pin.sym} 2170 580 0 1 {name=l75 lab=avss}
-C {lab_pin.sym} 2170 550 0 1 {name=l76 lab=avss}
+C {lab_pin.sym} 2320 220 0 1 {name=l231 lab=csum}
+C {lab_pin.sym} 2320 280 0 1 {name=l232 lab=s2b}
+C {lab_pin.sym} 2280 250 0 0 {name=l233 lab=vcm}
+C {lab_pin.sym} 2320 250 0 1 {name=l234 lab=avss}
+C {sg13g2_pr/rppd.sym} 2150 330 0 0 {name=R2 w=1e-6 l=100e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2150 300 0 1 {name=l235 lab=s2a}
+C {lab_pin.sym} 2150 360 0 1 {name=l236 lab=s2b}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 500 0 0 {name=M15 l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 470 0 1 {name=l237 lab=s2a}
+C {lab_pin.sym} 2020 530 0 1 {name=l238 lab=avss}
+C {lab_pin.sym} 1980 500 0 0 {name=l239 lab=vbn}
+C {lab_pin.sym} 2020 500 0 1 {name=l240 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 500 0 0 {name=M23 l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 470 0 1 {name=l241 lab=s2b}
+C {lab_pin.sym} 2320 530 0 1 {name=l242 lab=avss}
+C {lab_pin.sym} 2280 500 0 0 {name=l243 lab=vbn}
+C {lab_pin.sym} 2320 500 0 1 {name=l244 lab=avss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -50 0 0 {name=M16 l=2u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -80 0 1 {name=l245 lab=avdd}
+C {lab_pin.sym} 1720 -20 0 1 {name=l246 lab=csum}
+C {lab_pin.sym} 1680 -50 0 0 {name=l247 lab=csum}
+C {lab_pin.sym} 1720 -50 0 1 {name=l248 lab=avdd}
 T {sum diode, 3 units of the vbp density} 1740 -30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1720 -80 0 1 {name=l77 lab=avdd}
-C {lab_pin.sym} 1680 -50 0 0 {name=l78 lab=csum}
-C {lab_pin.sym} 1720 -20 0 1 {name=l79 lab=csum}
-C {lab_pin.sym} 1720 -50 0 1 {name=l80 lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -50 0 0 {name=M21 l=2u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -80 0 1 {name=l249 lab=avdd}
+C {lab_pin.sym} 2020 -20 0 1 {name=l250 lab=cdum}
+C {lab_pin.sym} 1980 -50 0 0 {name=l251 lab=cdum}
+C {lab_pin.sym} 2020 -50 0 1 {name=l252 lab=avdd}
 T {dummy diode, gives the output-side drains the same voltage
 as the summed side, which keeps the pairs balanced at vcm} 2040 -30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -80 0 1 {name=l81 lab=avdd}
-C {lab_pin.sym} 1980 -50 0 0 {name=l82 lab=cdum}
-C {lab_pin.sym} 2020 -20 0 1 {name=l83 lab=cdum}
-C {lab_pin.sym} 2020 -50 0 1 {name=l84 lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -50 0 0 {name=M17 l=2u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -80 0 1 {name=l253 lab=avdd}
+C {lab_pin.sym} 2620 -20 0 1 {name=l254 lab=vtail}
+C {lab_pin.sym} 2580 -50 0 0 {name=l255 lab=csum}
+C {lab_pin.sym} 2620 -50 0 1 {name=l256 lab=avdd}
 T {copies the summed current to the tail diode} 2640 -30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2620 -80 0 1 {name=l85 lab=avdd}
-C {lab_pin.sym} 2580 -50 0 0 {name=l86 lab=csum}
-C {lab_pin.sym} 2620 -20 0 1 {name=l87 lab=vtail}
-C {lab_pin.sym} 2620 -50 0 1 {name=l88 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 250 0 0 {name=M18 l=2u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {tail diode, one tenth of the tail} 2640 270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2620 220 0 1 {name=l89 lab=vtail}
-C {lab_pin.sym} 2580 250 0 0 {name=l90 lab=vtail}
-C {lab_pin.sym} 2620 280 0 1 {name=l91 lab=avss}
-C {lab_pin.sym} 2620 250 0 1 {name=l92 lab=avss}
-T {wire loads} 3000 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 0 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3000 -30 0 1 {name=l93 lab=o1p}
-C {lab_pin.sym} 3000 30 0 1 {name=l94 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 3100 0 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3100 -30 0 1 {name=l95 lab=o1n}
-C {lab_pin.sym} 3100 30 0 1 {name=l96 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 3200 0 0 0 {name=C3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3200 -30 0 1 {name=l97 lab=xp}
-C {lab_pin.sym} 3200 30 0 1 {name=l98 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 3300 0 0 0 {name=C4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3300 -30 0 1 {name=l99 lab=xn}
-C {lab_pin.sym} 3300 30 0 1 {name=l100 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 3400 0 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3400 -30 0 1 {name=l101 lab=dp}
-C {lab_pin.sym} 3400 30 0 1 {name=l102 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 3500 0 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3500 -30 0 1 {name=l103 lab=dn}
-C {lab_pin.sym} 3500 30 0 1 {name=l104 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 3600 0 0 0 {name=C7 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3600 -30 0 1 {name=l105 lab=tail}
-C {lab_pin.sym} 3600 30 0 1 {name=l106 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 3700 0 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3700 -30 0 1 {name=l107 lab=csum}
-C {lab_pin.sym} 3700 30 0 1 {name=l108 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 3800 0 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3800 -30 0 1 {name=l109 lab=vtail}
-C {lab_pin.sym} 3800 30 0 1 {name=l110 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 3900 0 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3900 -30 0 1 {name=l111 lab=inp}
-C {lab_pin.sym} 3900 30 0 1 {name=l112 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 4000 0 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4000 -30 0 1 {name=l113 lab=inn}
-C {lab_pin.sym} 4000 30 0 1 {name=l114 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 250 0 0 {name=M24 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 220 0 1 {name=l257 lab=vtail}
+C {lab_pin.sym} 2620 280 0 1 {name=l258 lab=n18}
+C {lab_pin.sym} 2580 250 0 0 {name=l259 lab=vcm}
+C {lab_pin.sym} 2620 250 0 1 {name=l260 lab=avss}
+T {replica of a pair device at the pair's density, holds the
+diode's drain at the tail node's voltage over corners} 2640 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 450 0 0 {name=M18 l=2u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 420 0 1 {name=l261 lab=n18}
+C {lab_pin.sym} 2620 480 0 1 {name=l262 lab=avss}
+C {lab_pin.sym} 2580 450 0 0 {name=l263 lab=vtail}
+C {lab_pin.sym} 2620 450 0 1 {name=l264 lab=avss}
+T {tail diode, one tenth of the tail} 2640 470 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=avss}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=inp}
