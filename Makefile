@@ -9,8 +9,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: plots all netlist rtl whole check signoff test test-generated test-search test-measure clean
-all: netlist rtl whole
+.PHONY: plots all netlist rtl layout layout-png rules whole check signoff test test-generated test-search test-measure test-rules clean
+all: netlist rtl layout whole
 
 netlist: $(NETLISTS)
 
@@ -22,6 +22,20 @@ build/xschem/%.spice: xschem/%.sch $(XSCHEM_RC)
 
 rtl: build/rtl/tatfda_cal.vvp
 
+layout: build/layout/tatfda_stage1.gds
+
+build/layout/tatfda_stage1.gds: layout/tatfda_stage1.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tatfda_stage1.tcl
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+layout-png: build/layout/tatfda_stage1.gds
+	klayout -zz -rd gds=build/layout/tatfda_stage1.gds -rd png=doc/stage1_layout.png -r layout/png.py
+
+# LU.b and the wide-metal spacing, measured on the drawn first stage
+rules: build/layout/tatfda_stage1.gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) layout/rules.py build/layout/tatfda_stage1.gds tatfda_stage1
+
 build/rtl/tatfda_cal.vvp: rtl/tatfda_cal.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
@@ -30,12 +44,12 @@ build/rtl/tatfda_cal.vvp: rtl/tatfda_cal.sv
 whole: netlist rtl
 	signoff sim signoff/tatfda.toml whole --corner tt_3v3_27c --samples 0
 
-check: netlist rtl signoff test
+check: netlist rtl layout signoff rules test
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: test-generated test-search test-measure
+test: test-generated test-search test-measure test-rules
 	@passed=$$(cat build/test/*.passed | awk '{s+=$$1} END {print s}'); \
 	failed=$$(cat build/test/*.failed | awk '{s+=$$1} END {print s}'); \
 	echo "tests: $$passed passed, $$failed failed" | tee build/test/summary; test "$$failed" -eq 0
@@ -71,8 +85,16 @@ test-measure:
 	@mkdir -p build/test
 	python3 tests/measure/run.py build/test/measure
 
+# the rule script on small layouts with known answers
+test-rules:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
+	@mkdir -p build/test
+	$(PYTHON_EXE) tests/rules/run.py build/test/rules
+
 # the datasheet's curves, from runs at the typical corner; matplotlib is needed here only
-plots: netlist rtl
+plots: netlist rtl layout
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib || \
+	  { echo "make plots needs matplotlib, which pip could not install"; exit 1; }
 	for bench in ac dac whole; do signoff sim signoff/tatfda.toml $$bench --corner tt_3v3_27c --samples 0 || exit 1; done
 	python3 doc/plots.py
 

@@ -1,45 +1,42 @@
 tatfda dac: trim dac span and steps at the amplifier's input, all 64 codes
-* closed loop with the pins at 1.5 V; after the supply ramp and the settling of the dac's
-* reference, the code counts up at the level shifters' inputs and each code is read over the
-* last 100 ns of its slot; the input-referred value is half the output offset
-.include netlist/tatfda_analog.spice
+* closed loop with the pins at 1.5 V; a dc sweep of the code drives the dac's bit pairs at avdd
+* levels through 100 ohm, each point starting from the one before, and the input-referred value
+* is half the output offset
+.include netlist/tatfda_amplifier.spice
+.include bench/frontend.spice
 
-vavdd avdd 0 pwl(0 0 1u {vdd})
-vdvdd dvdd 0 pwl(0 0 1u {dvdd})
-vvcm vcmsrc 0 1.5
-rvcm vcmsrc vcm 100
-vsigp srcp 0 1.5
-vsign srcn 0 1.5
-rsigp srcp inp 100
-rsign srcn inn 100
+xamp avdd 0 dvdd sump sumn outp outn outp outn vcm
++ b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b b5 b5b 0 avdd 0 avdd bias_ok tatfda_amplifier
 
-* a binary count at the level shifters' inputs, one code every 300 ns from 8 us, with 10 ns edges;
-* bit k changes k x 3 ns after bit 0, because coinciding 1 ns edges stalled the time step
-vt0 t0 0 pulse(0 {dvdd} 8.3u 10n 10n 0.299u 0.6u)
-vt1 t1 0 pulse(0 {dvdd} 8.603u 10n 10n 0.599u 1.2u)
-vt2 t2 0 pulse(0 {dvdd} 9.206u 10n 10n 1.199u 2.4u)
-vt3 t3 0 pulse(0 {dvdd} 10.409u 10n 10n 2.399u 4.8u)
-vt4 t4 0 pulse(0 {dvdd} 12.812u 10n 10n 4.799u 9.6u)
-vt5 t5 0 pulse(0 {dvdd} 17.615u 10n 10n 9.599u 19.2u)
-rt0 t0 trim0 100
-rt1 t1 trim1 100
-rt2 t2 trim2 100
-rt3 t3 trim3 100
-rt4 t4 trim4 100
-rt5 t5 trim5 100
-vlow low 0 0
-rcal low cal 100
-rrst low s_rst 100
-rsh low shift 100
-rclk low comp_clk 100
+* bit k of the swept code, smooth only within a thousandth of each integer; the sweep runs on
+* half-integers, where every bit sits at a rail
+vcode code 0 0.5
+bt0 t0 0 v={vdd}*(0.5-0.5*tanh(1000*sin(pi*v(code)/1)))
+bt1 t1 0 v={vdd}*(0.5-0.5*tanh(1000*sin(pi*v(code)/2)))
+bt2 t2 0 v={vdd}*(0.5-0.5*tanh(1000*sin(pi*v(code)/4)))
+bt3 t3 0 v={vdd}*(0.5-0.5*tanh(1000*sin(pi*v(code)/8)))
+bt4 t4 0 v={vdd}*(0.5-0.5*tanh(1000*sin(pi*v(code)/16)))
+bt5 t5 0 v={vdd}*(0.5-0.5*tanh(1000*sin(pi*v(code)/32)))
+btb0 tb0 0 v={vdd}-v(t0)
+btb1 tb1 0 v={vdd}-v(t1)
+btb2 tb2 0 v={vdd}-v(t2)
+btb3 tb3 0 v={vdd}-v(t3)
+btb4 tb4 0 v={vdd}-v(t4)
+btb5 tb5 0 v={vdd}-v(t5)
+rb0 t0 b0 100
+rb1 t1 b1 100
+rb2 t2 b2 100
+rb3 t3 b3 100
+rb4 t4 b4 100
+rb5 t5 b5 100
+rbb0 tb0 b0b 100
+rbb1 tb1 b1b 100
+rbb2 tb2 b2b 100
+rbb3 tb3 b3b 100
+rbb4 tb4 b4b 100
+rbb5 tb5 b5b 100
 
-xana avdd 0 dvdd inp inn outp outn vcm
-+ trim0 trim1 trim2 trim3 trim4 trim5 cal s_rst shift comp_clk dout bias_ok tatfda_analog
-cloadp outp 0 2p
-cloadn outn 0 2p
-
-* abstol of 100 pA, against a 210 nA unit: the default 1 pA stalled the time step at code changes
-.options abstol=1e-10
+.nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5 v(xamp.o1p)={vdd-1.05} v(xamp.o1n)={vdd-1.05}
 
 .include bench/dac_measure.spice
 

@@ -4,17 +4,23 @@
 import os
 import sys
 
-RB = "43.7u"
+RB = "45u"
 RD = "125u"
 GROUPS = [
- ("beta multiplier", "r_b is set for 10 uA at tt, and gm of m1 stays within 2 % of 0.67/r_b over corners", [
-  ("nmos", "M1", ["vbn", "vbn", "avss", "avss"], ("4u", "2u", 1), "unit sink diode of vbn"),
-  ("nmos", "M2", ["nc", "nc", "vbn", "avss"], ("8u", "1u", 1), "diode cascode, equal to m4 so m3 drain sits at vbn"),
-  ("nmos", "M3", ["n3", "vbn", "avss", "avss"], ("4u", "2u", 1), "copy of m1 into the vbp diode"),
-  ("nmos", "M4", ["vbp", "nc", "n3", "avss"], ("8u", "1u", 1), "cascode, low current density for headroom"),
-  ("pmos", "M5", ["vbp", "vbp", "avdd", "avdd"], ("16u", "2u", 1), "unit source diode of vbp"),
-  ("pmos", "M6", ["nc", "vbp", "np", "avdd"], ("64u", "2u", 8), "k = 4 against m5, 8 um fingers"),
-  ("res", "R1", ["avdd", "np"], ("1u", RB), "r_b, 11.3 kohm at tt"),
+ ("beta multiplier", "nmos core at the input pair's current per square, so gm1 follows 1/r_b over corners as the core's gm does;\nr_b is set for 30 uA at tt, and the pmos mirror's cascodes hold every copy's drain at vbp", [
+  ("nmos", "M1", ["ng", "ng", "avss", "avss"], ("40u", "2u", 4), "core diode, 1.5 uA per square as in the input pair"),
+  ("nmos", "M2", ["pc", "ng", "nr", "avss"], ("160u", "2u", 16), "k = 4 against m1"),
+  ("res", "R1", ["nr", "avss"], ("1u", RB), "r_b, one of four equal strips"),
+  ("res", "R35", ["nr", "avss"], ("1u", RB), "r_b"),
+  ("res", "R36", ["nr", "avss"], ("1u", RB), "r_b"),
+  ("res", "R37", ["nr", "avss"], ("1u", RB), "r_b, strips of the trim dac's r_d width track it"),
+  ("pmos", "M5", ["vbp", "vbp", "avdd", "avdd"], ("48u", "2u", 6), "source diode of vbp, three units"),
+  ("pmos", "M4", ["pc", "pc", "vbp", "avdd"], ("16u", "1u", 2), "diode cascode, equal to m3 and m36"),
+  ("pmos", "M6", ["n6", "vbp", "avdd", "avdd"], ("48u", "2u", 6), "copy of m5 into the core diode"),
+  ("pmos", "M3", ["ng", "pc", "n6", "avdd"], ("16u", "1u", 2), "cascode, holds m6 drain at vbp"),
+  ("pmos", "M35", ["n35", "vbp", "avdd", "avdd"], ("48u", "2u", 6), "copy of m5 into the vbn diode"),
+  ("pmos", "M36", ["vbn", "pc", "n35", "avdd"], ("16u", "1u", 2), "cascode, holds m35 drain at vbp"),
+  ("nmos", "M37", ["vbn", "vbn", "avss", "avss"], ("12u", "2u", 3), "sink diode of vbn, three units"),
  ]),
  ("cascode gates", "the diode drops and the drop on r3 move in opposite directions over corners", [
   ("pmos", "M7", ["vcn", "vbp", "avdd", "avdd"], ("16u", "2u", 1), "unit source"),
@@ -25,11 +31,11 @@ GROUPS = [
   ("pmos", "M11", ["vcp", "vcp", "avdd", "avdd"], ("2u", "2u", 1), "an eighth of the vbp density, sits 1.5 V below avdd"),
  ]),
  ("detector and start-up", "x falls once the reference exceeds half its value, y stays high while both diodes carry it", [
-  ("pmos", "M12", ["x", "vbp", "nd", "avdd"], ("32u", "2u", 4), "half of m6, so the threshold tracks r_b"),
-  ("res", "R2", ["avdd", "nd"], ("1u", RD), "2.83 x r_b, balances m13 at half current"),
-  ("nmos", "M13", ["x", "vbn", "avss", "avss"], ("2u", "2u", 1), "half copy of m1"),
-  ("pmos", "M14", ["y", "vbp", "avdd", "avdd"], ("4u", "2u", 1), "quarter copy of m5"),
-  ("nmos", "M15", ["y", "vbn", "avss", "avss"], ("1u", "4u", 1), "eighth copy of m1"),
+  ("pmos", "M12", ["x", "vbp", "nd", "avdd"], ("32u", "2u", 4), "half of a k = 4 branch at the unit density, so the threshold tracks r_b"),
+  ("res", "R2", ["avdd", "nd"], ("1u", RD), "2.83 x the unit-density r_b (4 x r1), balances m13 at half current"),
+  ("nmos", "M13", ["x", "vbn", "avss", "avss"], ("2u", "2u", 1), "half a unit of vbn"),
+  ("pmos", "M14", ["y", "vbp", "avdd", "avdd"], ("4u", "2u", 1), "a quarter unit of vbp"),
+  ("nmos", "M15", ["y", "vbn", "avss", "avss"], ("1u", "4u", 1), "an eighth of a unit of vbn"),
   ("pmos", "M16", ["z", "nt", "avdd", "avdd"], ("8u", "1u", 1), "wide, trips the supply check about 0.75 V above nt"),
   ("nmos", "M17", ["z", "vbn", "avss", "avss"], ("1u", "2u", 1), "quarter sink against m16"),
   ("nmos", "M18", ["vbp", "kick", "vbn", "avss"], ("1u", "4u", 1), "long, limits the kick current"),
@@ -55,8 +61,8 @@ GROUPS = [
   ("nmos", "M34", ["bias_ok", "okb", "avss", "avss"], ("1u", "0.45u", 1), "minimum length"),
  ]),
 ]
-LOADS = [("vbn", "10f"), ("vbp", "12f"), ("vcn", "6f"), ("vcp", "6f"), ("nc", "6f"), ("n3", "2f"),
-         ("np", "4f"), ("nt", "3f"), ("nv", "2f"), ("nd", "3f"), ("x", "4f"), ("y", "3f"), ("z", "3f"),
+LOADS = [("vbn", "10f"), ("vbp", "12f"), ("vcn", "6f"), ("vcp", "6f"), ("ng", "4f"), ("pc", "4f"), ("n6", "2f"), ("n35", "2f"),
+         ("nr", "4f"), ("nt", "3f"), ("nv", "2f"), ("nd", "3f"), ("x", "4f"), ("y", "3f"), ("z", "3f"),
          ("kick", "3f"), ("xb", "2f"), ("zb", "2f"), ("n25", "1f"), ("n27", "1f"), ("oka", "3f"),
          ("okb", "2f"), ("bias_ok", "3f")]
 

@@ -8,7 +8,7 @@ UNIT_N = "w=1u l=40u ng=1"
 UNIT_P = "w=2u l=4u ng=1"
 SWITCH = "w=1u l=0.45u ng=1"
 DIVIDER = "w=1u l=190u"
-R_D = "w=1u l=348.5u"
+R_D = "w=1u l=362.5u"
 C_COMP = "w=18u l=18u"
 
 PORTS = [("iopin", "avdd"), ("iopin", "avss"), ("ipin", "vcm"), ("ipin", "vbp")]
@@ -80,19 +80,19 @@ def build():
     for index in range(5):
         sheet.two_pin("rppd", f"R{index + 1}", 200 * index, -800,
                       f"{DIVIDER} model=rppd body=avss b=0 m=1", taps[index], taps[index + 1])
-    sheet.text(1100, -960, "r_d sets i_ref = vref / r_d = 16 i_u, so v_u = i_u / gm1 is 0.14 mV with gm1 = 1.5 mS")
+    sheet.text(1100, -960, "r_d sets i_ref = vref / r_d = 16 i_u, so v_u = i_u / gm1 is 0.134 mV with gm1 = 1.5 mS, mid-way in the span and step window")
     sheet.two_pin("rppd", "R6", 1200, -800, f"{R_D} model=rppd body=avss b=0 m=1", "sense", "avss")
 
     # v-to-i loop
     sheet.text(0, -640, "v-to-i loop", 0.4)
     sheet.mos("pmos", "M1", 0, -500, "l=2u w=4u ng=1", {"S": "avdd", "G": "vbp", "D": "tail", "B": "avdd"})
     sheet.text(60, -560, "a quarter of vbp, 2.5 uA tail")
-    sheet.mos("pmos", "M2", 300, -400, "l=2u w=10u ng=1", {"S": "tail", "G": "vref", "D": "mirror", "B": "avdd"})
-    sheet.mos("pmos", "M3", 600, -400, "l=2u w=10u ng=1", {"S": "tail", "G": "sense", "D": "drive", "B": "avdd"})
-    sheet.text(300, -470, "pmos pair with the well on avdd, because its raised threshold lets drive sit near 1 v above a 0.3 v input")
-    sheet.mos("nmos", "M4", 300, -200, "l=4u w=4u ng=1", {"D": "mirror", "G": "mirror", "S": "avss", "B": "avss"})
-    sheet.mos("nmos", "M5", 600, -200, "l=4u w=4u ng=1", {"D": "drive", "G": "mirror", "S": "avss", "B": "avss"})
-    sheet.text(300, -130, "long mirror load for low offset at 1.25 uA")
+    sheet.mos("pmos", "M2", 300, -400, "l=4u w=20u ng=2", {"S": "tail", "G": "vref", "D": "mirror", "B": "avdd"})
+    sheet.mos("pmos", "M3", 600, -400, "l=4u w=20u ng=2", {"S": "tail", "G": "sense", "D": "drive", "B": "avdd"})
+    sheet.text(300, -470, "pmos pair with the well on avdd, because its raised threshold lets drive sit near 1 v above a 0.3 v input; 80 um2 each, as its offset moves v_u")
+    sheet.mos("nmos", "M4", 300, -200, "l=8u w=8u ng=1", {"D": "mirror", "G": "mirror", "S": "avss", "B": "avss"})
+    sheet.mos("nmos", "M5", 600, -200, "l=8u w=8u ng=1", {"D": "drive", "G": "mirror", "S": "avss", "B": "avss"})
+    sheet.text(300, -130, "long mirror load, 64 um2 each, for low offset at 1.25 uA")
     sheet.two_pin("cap_cmim", "C1", 900, -200, f"model=cap_cmim {C_COMP} m=1", "drive", "avss")
     sheet.text(960, -240, "dominant pole of the loop, about 0.5 pF")
     sheet.mos("nmos", "M6", 1200, -400, "l=1u w=10u ng=1", {"D": "pbias", "G": "drive", "S": "sense", "B": "avss"})
