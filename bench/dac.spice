@@ -8,21 +8,22 @@ tatfda dac: trim dac span and steps at the amplifier's input, all 64 codes
 xamp avdd 0 dvdd sump sumn outp outn outp outn vcm
 + b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b b5 b5b 0 avdd 0 avdd bias_ok tatfda_amplifier
 
-* bit k of the swept code, smooth only within a thousandth of each integer; the sweep runs on
-* half-integers, where every bit sits at a rail
-vcode code 0 0.5
-bt0 t0 0 v={vdd}*(0.5-0.5*tanh(1000*sin(pi*v(code)/1)))
-bt1 t1 0 v={vdd}*(0.5-0.5*tanh(1000*sin(pi*v(code)/2)))
-bt2 t2 0 v={vdd}*(0.5-0.5*tanh(1000*sin(pi*v(code)/4)))
-bt3 t3 0 v={vdd}*(0.5-0.5*tanh(1000*sin(pi*v(code)/8)))
-bt4 t4 0 v={vdd}*(0.5-0.5*tanh(1000*sin(pi*v(code)/16)))
-bt5 t5 0 v={vdd}*(0.5-0.5*tanh(1000*sin(pi*v(code)/32)))
-btb0 tb0 0 v={vdd}-v(t0)
-btb1 tb1 0 v={vdd}-v(t1)
-btb2 tb2 0 v={vdd}-v(t2)
-btb3 tb3 0 v={vdd}-v(t3)
-btb4 tb4 0 v={vdd}-v(t4)
-btb5 tb5 0 v={vdd}-v(t5)
+* bit k of the swept code, smooth only within a thousandth of each half-integer, so every bit
+* sits at a rail on the integers that the sweep visits; the code starts at 0, so the operating
+* point's source ramp leaves it there
+vcode code 0 0
+bt0 t0 0 v=v(avdd)*(0.5-0.5*tanh(1000*sin(pi*(v(code)+0.5)/1)))
+bt1 t1 0 v=v(avdd)*(0.5-0.5*tanh(1000*sin(pi*(v(code)+0.5)/2)))
+bt2 t2 0 v=v(avdd)*(0.5-0.5*tanh(1000*sin(pi*(v(code)+0.5)/4)))
+bt3 t3 0 v=v(avdd)*(0.5-0.5*tanh(1000*sin(pi*(v(code)+0.5)/8)))
+bt4 t4 0 v=v(avdd)*(0.5-0.5*tanh(1000*sin(pi*(v(code)+0.5)/16)))
+bt5 t5 0 v=v(avdd)*(0.5-0.5*tanh(1000*sin(pi*(v(code)+0.5)/32)))
+btb0 tb0 0 v=v(avdd)-v(t0)
+btb1 tb1 0 v=v(avdd)-v(t1)
+btb2 tb2 0 v=v(avdd)-v(t2)
+btb3 tb3 0 v=v(avdd)-v(t3)
+btb4 tb4 0 v=v(avdd)-v(t4)
+btb5 tb5 0 v=v(avdd)-v(t5)
 rb0 t0 b0 100
 rb1 t1 b1 100
 rb2 t2 b2 100

@@ -1,7 +1,7 @@
 * the dac bench's sweep and measures: one level a code, then span_mv, step_mv and step_min_mv
 .control
 save v(outp) v(outn)
-dc vcode 0.5 63.5 1
+dc vcode 0 63 1
 let vod = v(outp)-v(outn)
 let points = length(vod)
 if points ne 64

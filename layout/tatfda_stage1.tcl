@@ -165,9 +165,9 @@ set yl3 104.5
 
 # tail and its dummies
 
-mos m9 nmos 0 $yt 11 2 11 top
-mos m9_dl nmos -15.58 $yt 11 2 1 top
-mos m9_dr nmos 15.58 $yt 11 2 1 top
+mos m9 nmos 0 $yt 10 2 12 top
+mos m9_dl nmos -16.77 $yt 10 2 1 top
+mos m9_dr nmos 16.77 $yt 10 2 1 top
 taps m9 1 2.5
 taps m9 0 -2.5
 lassign [span m9] x1 x2

@@ -50,9 +50,8 @@ C {lab_pin.sym} 420 -80 0 1 {name=l29 lab=avdd}
 C {lab_pin.sym} 380 -50 0 0 {name=l30 lab=vbp}
 C {lab_pin.sym} 420 -20 0 1 {name=l31 lab=xp}
 C {lab_pin.sym} 420 -50 0 1 {name=l32 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 550 0 0 {name=M9 l=2u w=121u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {tail, 10.1 times the cmfb mirror diode for 300 uA, 0.3 V overdrive; the extra
-1 % centres the output common mode between ss and ff} 240 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 550 0 0 {name=M9 l=2u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail, ten times the cmfb mirror diode for 300 uA, 0.3 V overdrive} 240 570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 520 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 180 550 0 0 {name=l34 lab=vtail}
 C {lab_pin.sym} 220 580 0 1 {name=l35 lab=avss}
