@@ -1,4 +1,4 @@
-tatfda ac: open-loop differential gain and unity-gain frequency
+tatfda ac: open-loop differential gain, unity-gain frequency and the nulling resistor
 * the loop is opened for ac by an rc servo at the amplifier's inputs, so the
 * amplifier drives R_f, the comparator and 2 pF while its dc point stays closed-loop
 .include netlist/tatfda_amplifier.spice
@@ -17,18 +17,16 @@ vacn acn 0 dc 0 ac -0.5
 .options method=gear reltol=1e-4
 .nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5 v(ampp)=1.5 v(ampn)=1.5
 
+* nulling resistor probe, idle until the measure drives it
+irz xamp.o1n xamp.xstage2.zp dc 0 ac 0
+
+* the output device's drain current has no branch of its own, so its gm is read from the device;
+* the name holds because stage2 stays a schematic in signoff
 .control
-op
-ac dec 20 1 1g
-let gain = (v(outp)-v(outn))/(v(ampp)-v(ampn))
-let gain_mag = db(gain)
-meas ac gain_db find gain_mag at=1
-meas ac ugf when gain_mag=0
-let ugf_mhz = ugf/1e6
-echo "gain_db = $&gain_db"
-echo "ugf_mhz = $&ugf_mhz"
-let gain_phase = 180/pi*cph(gain)
-wrdata ac_gain.txt gain_mag gain_phase
-rusage time
+set output_gm = "@n.xamp.xstage2.xm1.nsg13_hv_pmos[gm]"
 .endc
+
+.include bench/op_measure.spice
+.include bench/ac_measure.spice
+
 .end

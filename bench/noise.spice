@@ -27,29 +27,6 @@ btemp tcelsius 0 v=temper
 .options sparse
 .nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5 v(ampp)=1.5 v(ampn)=1.5
 
-.control
-* lone resistor: the real part of its impedance and the temperature from ac, density from noise
-ac lin 1 100k 100k
-let r_lone = real(v(rtop))
-let four_ktr = 4*1.380649e-23*(real(v(tcelsius))+273.15)*r_lone
-set four_ktr_value = "$&four_ktr"
-noise v(rtop) irt lin 1 100k 100k
-let rppd_noise_ratio = onoise_spectrum/sqrt($four_ktr_value)
-echo "rppd_noise_ratio = $&rppd_noise_ratio"
-
-* amplifier alone, servo in place
-noise v(outp,outn) vacd lin 1 100k 100k
-let noise_nv = inoise_spectrum*1e9
-echo "noise_nv = $&noise_nv"
-
-* closed loop, referred to the differential voltage at the pins
-alter rservop = 1m
-alter rservon = 1m
-alter cservop = 1e-18
-alter cservon = 1e-18
-noise v(outp,outn) vdiff lin 1 100k 100k
-let noise_closed_nv = inoise_spectrum*1e9
-echo "noise_closed_nv = $&noise_closed_nv"
-rusage time
-.endc
+.include bench/op_measure.spice
+.include bench/noise_measure.spice
 .end

@@ -22,22 +22,5 @@ cloadn outn 0 2p
 cdout dout 0 5f
 cbiasok bias_ok 0 5f
 
-.control
-save vavdd#branch vdvdd#branch vvcm#branch v(avdd) v(dvdd)
-tran 10n 10u 0 100n
-meas tran iavdd avg vavdd#branch from=8u to=10u
-meas tran idvdd avg vdvdd#branch from=8u to=10u
-meas tran ivcm avg vvcm#branch from=8u to=10u
-let psupply = -(v(avdd)*vavdd#branch+v(dvdd)*vdvdd#branch)
-meas tran pavg avg psupply from=8u to=10u
-let power_mw = pavg*1e3
-let iavdd_ua = -iavdd*1e6
-let idvdd_ua = -idvdd*1e6
-let ivcm_ua = -ivcm*1e6
-echo "power_mw = $&power_mw"
-echo "iavdd_ua = $&iavdd_ua"
-echo "idvdd_ua = $&idvdd_ua"
-echo "ivcm_ua = $&ivcm_ua"
-rusage time
-.endc
+.include bench/power_measure.spice
 .end

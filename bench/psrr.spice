@@ -9,12 +9,6 @@ xamp avdd 0 dvdd sump sumn outp outn outp outn vcm
 
 .nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5 v(xamp.o1p)={vdd-1.05} v(xamp.o1n)={vdd-1.05}
 
-.control
-alter @vavdd[acmag]=1
-ac lin 1 100k 100k
-let error_in = mag(v(outp)-v(outn))/2
-let psrr_db = -db(error_in)
-echo "psrr_db = $&psrr_db"
-rusage time
-.endc
+.include bench/op_measure.spice
+.include bench/psrr_measure.spice
 .end

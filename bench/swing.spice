@@ -12,6 +12,7 @@ xamp avdd 0 dvdd sump sumn outp outn outp outn vcm
 * the gain is read to 0.1 % from 20 mV steps, which needs tighter tolerances than the default
 .options reltol=1e-6 vntol=1e-8
 
+.include bench/op_measure.spice
 .include bench/swing_measure.spice
 
 .end

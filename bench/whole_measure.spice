@@ -1,5 +1,5 @@
 * the whole bench's transient and its measures: cal_us, offset_mv, offset_out_mv,
-* vocm_error_mv, settle_ns and offset_untrimmed_mv
+* vocm_error_mv, settle_ns, settle_final_ns, gain_error_pct and offset_untrimmed_mv
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vcm) v(cal_done) v(bias_ok)
 tran 1n 23u 0 5n
@@ -36,6 +36,21 @@ else
   meas tran tsettle when err=1e-3 cross=last from=18u to=19.5u
   let settle_ns = (tsettle-18e-6)*1e9
   echo "settle_ns = $&settle_ns"
+
+  * settling to the output's own final value, with the step size from the pins; that value is the
+  * mean of the last 100 ns, which the output passes through, so the crossing exists once the output
+  * has stepped. gain_error_pct is negative when the output falls short of minus the step.
+  let gain = (vod_after-vod_before)/(vid_after-vid_before)
+  if gain lt -0.5
+    let err_final = abs(vod-vod_after)/abs(vid_after-vid_before)
+    meas tran tsettle_final when err_final=1e-3 cross=last from=18u to=19.5u
+    let settle_final_ns = (tsettle_final-18e-6)*1e9
+    let gain_error_pct = (-gain-1)*100
+    echo "settle_final_ns = $&settle_final_ns"
+    echo "gain_error_pct = $&gain_error_pct"
+  else
+    echo "Error: the output did not follow the step at the pins"
+  end
 end
 
 * untrimmed offset at the reset code

@@ -1,0 +1,11 @@
+power measure on known loads: vcm has no source
+* as the resistor case with vcm fed by nothing, so its current cannot be read and no figure may
+* come out
+vavdd avdd 0 pwl(0 0 1u 3.3)
+vdvdd dvdd 0 pwl(0 0 1u 1.2)
+rvcm vcm 0 100
+ravdd avdd 0 3.3k
+rdvdd dvdd 0 12k
+rvcmload vcm 0 250k
+.include bench/power_measure.spice
+.end

@@ -1,0 +1,17 @@
+whole measure on known signals: a gain 0.2 % short settles to its own final value
+* as the linear case, but the output ends 2 mV short of minus the 1 V step, so settle_ns is the end of
+* the 1.5 us window while the output is within 0.1 % of its own final value from 99.9 ns, and the
+* gain error is -0.2 %
+vvcm vcm 0 1.5
+vcal cal_done 0 pwl(0 0 13.6u 0 13.601u 1.2)
+vbias bias_ok 0 1.2
+vmid mid 0 1.5
+vdiff diff 0 pwl(0 0 18u 0 18.001u 1.0 19.5u 1.0 19.501u 0)
+einp inp mid diff 0 0.5
+einn inn mid diff 0 -0.5
+vvc vc 0 1.49
+vvod vod 0 pwl(0 0.4m 18u 0.4m 18.1u -0.9976 19.5u -0.9976 19.6u 0.4m 20.5u 0.4m 20.6u -3m)
+eoutp outp vc vod 0 0.5
+eoutn outn vc vod 0 -0.5
+.include bench/whole_measure.spice
+.end
