@@ -1,6 +1,6 @@
 tatfda dac: trim dac span and steps at the amplifier's input, all 64 codes
-* closed loop with the pins at 1.5 V; a dc sweep of the code drives the dac's bit pairs at avdd
-* levels through 100 ohm, each point starting from the one before, and the input-referred value
+* closed loop with the pins at 1.5 V; a dc sweep of the codes in Gray order drives the dac's bit
+* pairs at avdd levels through 100 ohm, each point starting from the one before, and the input-referred value
 * is half the output offset
 .include netlist/tatfda_amplifier.spice
 .include bench/frontend.spice
@@ -8,16 +8,16 @@ tatfda dac: trim dac span and steps at the amplifier's input, all 64 codes
 xamp avdd 0 dvdd sump sumn outp outn outp outn vcm
 + b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b b5 b5b 0 avdd 0 avdd bias_ok tatfda_amplifier
 
-* bit k of the swept code, smooth only within a thousandth of each half-integer, so every bit
-* sits at a rail on the integers that the sweep visits; the code starts at 0, so the operating
-* point's source ramp leaves it there
+* bit k of the Gray code of the swept index, smooth only within a thousandth of each half-integer,
+* so every bit sits at a rail on the integers that the sweep visits and one switch pair flips at a
+* time; the index starts at 0, so the operating point's source ramp leaves it there
 vcode code 0 0
-bt0 t0 0 v=v(avdd)*(0.5-0.5*tanh(1000*sin(pi*(v(code)+0.5)/1)))
-bt1 t1 0 v=v(avdd)*(0.5-0.5*tanh(1000*sin(pi*(v(code)+0.5)/2)))
-bt2 t2 0 v=v(avdd)*(0.5-0.5*tanh(1000*sin(pi*(v(code)+0.5)/4)))
-bt3 t3 0 v=v(avdd)*(0.5-0.5*tanh(1000*sin(pi*(v(code)+0.5)/8)))
-bt4 t4 0 v=v(avdd)*(0.5-0.5*tanh(1000*sin(pi*(v(code)+0.5)/16)))
-bt5 t5 0 v=v(avdd)*(0.5-0.5*tanh(1000*sin(pi*(v(code)+0.5)/32)))
+bt0 t0 0 v=v(avdd)*(0.5+0.5*tanh(1000*sin(pi*(v(code)+0.5-1)/2)))
+bt1 t1 0 v=v(avdd)*(0.5+0.5*tanh(1000*sin(pi*(v(code)+0.5-2)/4)))
+bt2 t2 0 v=v(avdd)*(0.5+0.5*tanh(1000*sin(pi*(v(code)+0.5-4)/8)))
+bt3 t3 0 v=v(avdd)*(0.5+0.5*tanh(1000*sin(pi*(v(code)+0.5-8)/16)))
+bt4 t4 0 v=v(avdd)*(0.5+0.5*tanh(1000*sin(pi*(v(code)+0.5-16)/32)))
+bt5 t5 0 v=v(avdd)*(0.5+0.5*tanh(1000*sin(pi*(v(code)+0.5-32)/64)))
 btb0 tb0 0 v=v(avdd)-v(t0)
 btb1 tb1 0 v=v(avdd)-v(t1)
 btb2 tb2 0 v=v(avdd)-v(t2)

@@ -1,4 +1,5 @@
-* the dac bench's sweep and measures: one level a code, then span_mv, step_mv and step_min_mv
+* the dac bench's sweep and measures: the index i visits code i xor (i >> 1), so its level is put
+* back in code order, then span_mv, step_mv and step_min_mv
 .control
 save v(outp) v(outn)
 dc vcode 0 63 1
@@ -7,7 +8,19 @@ let points = length(vod)
 if points ne 64
   echo "Error: the code sweep gave $&points points instead of 64"
 else
-  let level = vod/2
+  let level = vector(64)
+  let i = 0
+  while i lt 64
+    let code = 0
+    let k = 0
+    while k lt 6
+      let bit = floor(i/2^k)+floor(i/2^(k+1))
+      let code = code + 2^k*(bit-2*floor(bit/2))
+      let k = k + 1
+    end
+    let level[code] = vod[i]/2
+    let i = i + 1
+  end
   let steps = vector(63)
   let c = 0
   while c lt 63

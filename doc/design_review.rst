@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked cases by hand with the kit's model parameters. A second review
-of the plan added cases 7 to 9. The table keeps each finding, its failing case, the fix, and the test
-or run that covers it.
+of the plan added cases 7 to 9, and a review of the first landing, which read the netlists, benches
+and waveforms and reran them from a fresh clone, added L1 to L5. The table keeps each finding, its
+failing case, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -101,11 +102,47 @@ or run that covers it.
      - The DAC step budget leaves little for mismatch: the 31-to-32 step swaps 32 units for 31 others,
        and dac_monotonic checks only the smallest step.
      - moderate
-     - Units of W = 1 µm, L = 40 µm, 0.56 % sigma each in a run of 100 to 200 bare units. The 31-to-32
-       step then has a sigma of about 4.5 % of a step, so the nominal 0.280 mV step reaches 0.318 mV at
-       3 sigma: the 8 % window does not hold at 3 sigma, and a larger unit (W = 2 µm, L = 80 µm, 0.30 %)
-       is the next step, at four times the array area.
-     - Row ``dac_step_mismatch``: step_mv over the 10 mismatch samples of the dac bench. It is missed
-       (0.328 mV worst, 4 of 10 samples over 0.3 mV) and stands in the pending list: the spread comes
-       from gm1, which follows the beta multiplier's current and with it the mismatch of its small core
-       devices, more than from the units.
+     - Units of W = 1 µm, L = 40 µm, 0.56 % sigma each. Narrower, longer units (W = 0.5 µm,
+       L = 80 µm) were tried for a larger overdrive at the same gate area and gave smaller least
+       steps, so the units stay. The window is kept by holding V_u over the corners and centring it
+       (L1).
+     - Rows ``dac_step_mismatch`` and ``dac_span_mismatch``, 10 samples at every corner.
+   * - L1
+     - The trim step reached 0.328 mV in 1 of 10 samples at tt_3v3_27c, and the nominal step at
+       ss_3v0_m20c was 2 % under the limit: gm1 followed the beta multiplier's current, whose small
+       core mismatched, and the input pair's gm moved against the PMOS core's over the corners.
+     - serious
+     - An NMOS core at the input pair's current per square with a cascoded PMOS mirror, a larger
+       V-to-I pair, and V_u centred at 0.133 mV.
+     - Rows ``dac_step_mismatch`` and ``dac_span_mismatch`` at every corner; the crossings table.
+   * - L2
+     - The common mode drifted 15 mV at ±0.37 V per side, so the swing ended at 1.46 to 1.70 Vpp at
+       3.0 V, and the output common mode sat −16 mV from vcm at tt.
+     - moderate (stretch row)
+     - Each output is sensed at the midpoint of an rppd divider to vcm, the two source-coupled pairs
+       have split tails with the degeneration between their sources, and the tail diode's drain is
+       held at the tail node's voltage. The lower CMFB transconductance leaves the common mode about
+       20 mV sigma from vcm under mismatch, listed in the design failures.
+     - Row ``swing`` at every corner; ``loop`` at rest and at ±0.75 V; ``whole.vocm_error_mv`` in
+       every sample.
+   * - L3
+     - Every small-signal bench takes its operating point from the transient fallback, which once
+       landed in a wrong state, and nothing checked the state.
+     - moderate
+     - ac, loop, noise, psrr and swing check that both outputs lie within 100 mV of vcm and o1 0.7
+       to 1.4 V below avdd, and stop with an error otherwise.
+     - Measure tests with a wrong state (``measure_*_wrong_state``), which must give no figure.
+   * - L4
+     - settle_ns compares the output with −1 times the change at the pins, and the feedback
+       resistors' mismatch leaves a gain error of about 0.12 %, so 8 of 30 samples printed 1500 ns.
+     - moderate
+     - settle_ns and its rows stay; the whole bench also prints settle_final_ns, to the output's own
+       final value, and gain_error_pct.
+     - Measure test with a known gain error of 0.2 % (``measure_whole_gain_error``).
+   * - L5
+     - The measures of ac, loop, noise, power and psrr had no test on a known network, and
+       ``make plots`` needed matplotlib, which nothing installed.
+     - minor
+     - Each measure has tests on known networks, a reversed input and a missing input; ``make plots``
+       installs matplotlib with pip, or stops with a message naming it.
+     - ``make test-measure``.

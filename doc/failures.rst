@@ -68,5 +68,69 @@ Trim step over 0.3 mV under mismatch
 Over the 10 mismatch samples of the dac bench at tt_3v3_27c the largest step reached 0.328 mV, and 4
 samples exceeded 0.3 mV. In the worst sample the unit current I_u was within 1 % of nominal while gm1
 of both input devices was 13 % low, so V_u = I_u/gm1 was high at every code. gm1 follows the current of
-the beta multiplier, whose core devices are small. No fix is made yet; a larger core that keeps the
-output densities of vbn and vbp is the next step, and the row stands in the pending list.
+the beta multiplier, whose NMOS mirror (4 µm by 2 µm) moved the reference current with its threshold
+mismatch. A core at four units of the output density halved that spread, but the step then reached
+0.307 mV in one sample of ten, with the V-to-I amplifier's offset (a 10 µm by 2 µm PMOS pair) moving
+I_u by up to 2 %. The core is now NMOS and larger (see the next failure), the V-to-I pair is 20 µm by
+4 µm with an 8 µm by 8 µm mirror, and V_u was moved to 0.133 mV, the middle of the window that the
+worst step and the least span leave over the samples.
+
+Trim step that moved with the corner
+------------------------------------
+With a PMOS beta multiplier, gm of its core device held 1/R_B within 1 % over the corners, but the
+input pair's gm against it moved from 5.74 (ss_3v0_m20c) to 6.18 (ff_3v6_85c), because the ratio of
+NMOS to PMOS mobility moves with process and temperature. The step at ss_3v0_m20c then sat 2 % under
+the limit. The core is now an NMOS pair at the input pair's current per square (40 µm by 2 µm, k = 4),
+fed by a cascoded PMOS mirror, and vbn comes from its own diode. V_u now moves by 1.6 % over the three
+corners instead of 5.7 %, and R_B is four 1 µm strips like R_D, so their ratio holds over the
+resistor corners.
+
+Common mode that moved with swing
+---------------------------------
+The CMFB pairs took the outputs at their gates. At ±0.37 V per side the vcm-side device of one pair took
+the whole tail and the 10 kΩ degeneration drop put its tail device in triode, so the common mode
+drifted 15 mV and the swing ended at 1.46 to 1.70 Vpp at 3.0 V. Each output is now sensed at the
+midpoint of an rppd divider to vcm, so a pair sees half the swing, and each pair has its own two
+15 µA sources with 26 kΩ between the sources, which keeps the degeneration drop off the tail devices.
+The swing is 3.3 to 3.7 Vpp at 3.0 V on the three corners (schematic stage1, first runs).
+
+Output common mode that followed the mirror ratios
+--------------------------------------------------
+The wider input range costs CMFB transconductance: the tail moves by about 200 µS of output common
+mode, against about 740 µS before, so each 1 % between the tail and the loads moves the outputs by
+about 15 mV. The tail diode's drain sat 0.4 V above the tail node, which alone put the outputs 43 mV
+low at tt. A replica device at the input pair's density, its gate on vcm, now holds that drain at the
+tail node's voltage, and the nominal common mode lies within 14 mV of vcm at every corner and crossing.
+Under mismatch the mirrors (the 6 µm CMFB sources, the 12 µm tail diode and the bias diodes) still
+move it by about 20 mV sigma, 44 mV in the worst of the first five samples at tt_3v3_27c. No fix is
+made; a CMFB with gain ahead of the tail mirror is the next step.
+
+Operating points of the extracted stage1
+----------------------------------------
+With the extracted first stage, the transient operating point that ngspice falls back to failed with
+"timestep too small" at node vcm in 3 of 30 dac runs and in the planted fault's run. Every run now
+shunts each node to ground through 1 TΩ (rshunt) and allows 500 Newton iterations at an operating
+point and at each sweep point (itl1, itl2), and those runs converge.
+
+Trim codes swept as operating points
+------------------------------------
+A DC sweep of the code with plain floor() bits failed at its first operating point, because the
+source ramp of the transient fallback passed the bits through code 0's edges. The bits are now smooth
+tanh() steps of the swept code that sit at the rails on every integer, with avdd as their level, and
+the code starts at 0. A sweep in quarter codes, tried to ease the multi-bit changes, was slower and
+failed at another code; the iteration limits above settled it.
+
+Lone rppd read at 0 °C
+----------------------
+The noise bench took the temperature for √(4kTR) from an AC analysis, in which a DC source reads 0, so
+kT was taken at 273.15 K. The ratios 0.96, 1.05 and 1.15 that were blamed on the kit's resistor model
+were exactly √(T/273.15). The temperature is now read in the operating point, and the ratio is 1.000
+at every corner and crossing.
+
+Stage1's row held by schematic cells
+------------------------------------
+The first bench of the analog configuration took its bias from the bias cell and closed the
+common-mode loop through the second stage, both schematics, so signoff held the row as met only on the
+schematic. The bench now copies the bias cell's output branches and the second stage's devices with
+kit devices, each branch fed 10 µA from the bench, so the drawn stage1 is the only cell of the IP in
+it.

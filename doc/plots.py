@@ -31,7 +31,7 @@ def two_panels(title):
 def open_loop():
     data = table("ac", "ac_gain.txt")
     frequency, gain, phase = data[:, 0], data[:, 1], data[:, 3]
-    figure, top, bottom = two_panels("open-loop gain, tt_3v3_27c, schematic")
+    figure, top, bottom = two_panels("open-loop gain, tt_3v3_27c, extracted stage1")
     top.semilogx(frequency, gain)
     top.set_ylabel("gain (dB)")
     bottom.semilogx(frequency, phase)
@@ -44,7 +44,7 @@ def open_loop():
 def whole():
     data = table("whole", "whole_waves.txt")
     time, output, done = data[:, 0] * 1e6, data[:, 1], data[:, 3]
-    figure, top, bottom = two_panels("whole bench, tt_3v3_27c, schematic")
+    figure, top, bottom = two_panels("whole bench, tt_3v3_27c, extracted stage1")
     top.plot(time, output)
     top.set_ylabel("outp - outn (V)")
     bottom.plot(time, done)
@@ -55,7 +55,7 @@ def whole():
 
 
 def dac():
-    # the 64 levels are written against the transient's time scale, so only the first 64 rows hold them
+    # the 64 levels are written against the code sweep's scale, one row a code
     data = table("dac", "dac_levels.txt")
     levels = data[:64, 1] * 1e3
     figure, axis = plt.subplots(figsize=(5.5, 3.2))
@@ -63,7 +63,7 @@ def dac():
     axis.set_xlabel("code")
     axis.set_ylabel("input-referred level (mV)")
     axis.grid(True, alpha=0.3)
-    axis.set_title("trim dac, tt_3v3_27c, schematic")
+    axis.set_title("trim dac, tt_3v3_27c, extracted stage1")
     figure.tight_layout()
     figure.savefig("doc/dac.png", dpi=90)
 

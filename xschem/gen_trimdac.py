@@ -8,7 +8,7 @@ UNIT_N = "w=1u l=40u ng=1"
 UNIT_P = "w=2u l=4u ng=1"
 SWITCH = "w=1u l=0.45u ng=1"
 DIVIDER = "w=1u l=190u"
-R_D = "w=1u l=362.5u"
+R_D = "w=1u l=367u"
 C_COMP = "w=18u l=18u"
 
 PORTS = [("iopin", "avdd"), ("iopin", "avss"), ("ipin", "vcm"), ("ipin", "vbp")]
@@ -80,7 +80,7 @@ def build():
     for index in range(5):
         sheet.two_pin("rppd", f"R{index + 1}", 200 * index, -800,
                       f"{DIVIDER} model=rppd body=avss b=0 m=1", taps[index], taps[index + 1])
-    sheet.text(1100, -960, "r_d sets i_ref = vref / r_d = 16 i_u, so v_u = i_u / gm1 is 0.134 mV with gm1 = 1.5 mS, mid-way in the span and step window")
+    sheet.text(1100, -960, "r_d sets i_ref = vref / r_d = 16 i_u, so v_u = i_u / gm1 is 0.133 mV with gm1 = 1.5 mS, mid-way in the span and step window")
     sheet.two_pin("rppd", "R6", 1200, -800, f"{R_D} model=rppd body=avss b=0 m=1", "sense", "avss")
 
     # v-to-i loop
