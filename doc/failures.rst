@@ -108,9 +108,11 @@ made; a CMFB with gain ahead of the tail mirror is the next step.
 Operating points of the extracted stage1
 ----------------------------------------
 With the extracted first stage, the transient operating point that ngspice falls back to failed with
-"timestep too small" at node vcm in 3 of 30 dac runs and in the planted fault's run. Every run now
-shunts each node to ground through 1 TΩ (rshunt) and allows 500 Newton iterations at an operating
-point and at each sweep point (itl1, itl2), and those runs converge.
+"timestep too small" at node vcm in 3 of 30 dac runs and in the planted fault's run, and psrr lost one
+mismatch sample the same way. The dac and psrr benches now shunt each node to ground through 1 TΩ
+(rshunt), and the dac bench allows 500 Newton iterations at an operating point and at each sweep
+point (itl1, itl2), and those runs converge. Set for every bench, the same options made the loop
+bench's operating points six times slower (586 s at tt_3v3_27c), so they stay in those two decks.
 
 Trim codes swept as operating points
 ------------------------------------
