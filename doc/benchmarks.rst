@@ -2,8 +2,9 @@ Benchmarks
 ==========
 
 Analysis time of one run of each bench at tt_3v3_27c, as ngspice's ``rusage time`` prints it in
-signoff's run logs (build/signoff/tatfda/spec/BENCH/RUN/run.log) of the CI run of 2026-12-25. Each run
-is one ngspice process on one thread.
+signoff's run logs (build/signoff/tatfda/spec/BENCH/RUN/run.log) of the CI run of commit 9513ba2 on
+2026-12-25. Each run is one ngspice process on one thread, with the first stage extracted from its
+layout, and the runs shared the machine's 8 cores with each other.
 
 .. list-table::
    :header-rows: 1
@@ -14,59 +15,73 @@ is one ngspice process on one thread.
      - Runs in a full signoff run
    * - ac
      - tt_3v3_27c
-     - 5
+     - 9
      - 3
    * - loop
      - tt_3v3_27c
-     - 79
+     - 123
      - 3
    * - noise
      - tt_3v3_27c
-     - 17
+     - 32
      - 3
    * - power
      - tt_3v3_27c
-     - 9
+     - 11
      - 1
    * - startup
      - tt_3v3_27c, ramp_us = 1
-     - 11
+     - 14
      - 6
    * - startup
      - tt_3v3_27c, ramp_us = 100
-     - 300
+     - 106
      - (of the 6)
    * - startup_late
      - tt_3v3_27c
-     - 24
+     - 37
      - 3
    * - dac
      - tt_3v3_27c
-     - 117
-     - 3 + 10 samples
+     - 61
+     - 3 + 30 samples, and 3 for the planted fault
+   * - dac
+     - tt_3v3_27c, sample 1
+     - 122
+     - (of the 30)
    * - whole
      - tt_3v3_27c
-     - 115
+     - 145
      - 3 + 30 samples
+   * - whole
+     - ss_3v0_m20c
+     - 188
+     - (of the 3)
    * - whole_r1
      - tt_3v3_27c
-     - 116
-     - 1
+     - 120
+     - 1, in signoff/tatfda_r1.toml
    * - swing
      - tt_3v3_27c, vdd = 3.0
-     - 30
+     - 89
      - 3
    * - psrr
      - tt_3v3_27c, sample 1
-     - 5
+     - 18
      - 10 samples
+   * - stage1
+     - tt_3v3_27c
+     - under 5
+     - 3, in signoff/tatfda_stage1.toml
 
-The whole bench was first timed at ss_3v0_m20c with one sample, before its samples were added: 239 s of
-user time with a maximum time step of 1 ns (``time signoff sim signoff/tatfda.toml whole --corner
-ss_3v0_m20c --samples 0``). With a maximum step of 5 ns it takes 146 s at ss_3v0_m20c and 115 s at
-tt_3v3_27c, within the budget of 2 CPU minutes for a whole run and 6 at most.
+The 98 runs of signoff/tatfda.toml's spec check took 162 CPU minutes together. The dac bench now
+sweeps the 64 codes as operating points of one DC sweep, in Gray order so that one steering pair
+flips at a time, where it counted them in a 27 µs transient. That took 117 s at tt_3v3_27c on the
+schematic stage1, and the sweep takes 61 s on the extracted one, whose extra nodes slow every bench:
+the whole bench went from 115 s to 145 s. The budget of 30 s for a dac run is not met.
 
-``HOME=$(mktemp -d) CI=true bash .ci/run`` on a fresh clone, which runs ``make check``, took 18 min 19 s
-of wall time and 133 min of user time on this machine's 8 cores, on the last commit that changed a
-bench; an earlier run of the same benches took 16 min 33 s. On 2 cores the same work would take about
-70 minutes. Both runs gave the same table of rows.
+``HOME=$(mktemp -d) CI=true bash .ci/run`` on a fresh clone, which runs ``make check``, took 28 min
+23 s of wall time and 173 min of user time on this machine's 8 cores, against the aim of 30 minutes.
+The run of the commit before, whose dac, psrr and every other bench shunted each node through 1 TΩ,
+took 33 min 57 s, because that option made the loop bench's operating points slower (586 s at
+tt_3v3_27c). On 2 cores the same work would take about 90 minutes.

@@ -4,7 +4,8 @@ tatfda datasheet
 tatfda drives both inputs of a 12-bit, 1 MS/s SAR ADC from a differential signal at a gain of −1.
 It runs from a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply, drives 2 pF on each
 output, and calibrates its own input offset once after reset. Every figure below comes from ngspice
-on the schematic netlists with the kit's corner models, with no layout extracted.
+with the kit's corner models, on the first stage extracted from its layout (capacitance only) and the
+schematics of every other block, unless it says otherwise.
 
 Operation
 ---------
@@ -59,8 +60,9 @@ found leaves a residual within ±V_u. cal_done rises 12.6 µs after rst_n at eve
 already up.
 
 The trim DAC puts (2c − 63)·V_u at the amplifier's input, with V_u = I_u/gm1. I_u is set by a fraction
-of vcm across an rppd resistor and gm1 follows 1/R_B of the beta multiplier, so V_u is set by a ratio of
-two rppd resistors.
+of vcm across an rppd resistor, and gm1 follows 1/R_B of the beta multiplier, whose NMOS core runs at
+the input pair's current per square, so V_u is set by a ratio of two rppd resistors and holds within
+2 % over the three corners (0.133 mV at tt_3v3_27c).
 
 Ports
 -----
@@ -112,7 +114,7 @@ held until the next reset.
 Characteristics
 ---------------
 
-.. list-table:: Characteristics, schematic, from the CI run of 2026-12-25
+.. list-table:: Characteristics, extracted stage1 and schematic other blocks, from the CI run of commit 9513ba2 on 2026-12-25
    :header-rows: 1
 
    * - Figure
@@ -123,63 +125,63 @@ Characteristics
      - Bench
    * - DC gain
      - ≥ 75 dB
-     - 104.87
-     - 104.94
-     - 103.31
+     - 102.17
+     - 102.33
+     - 100.30
      - ac
    * - Unity-gain frequency
      - ≥ 20 MHz
-     - 33.19
-     - 28.44
-     - 39.20
+     - 32.71
+     - 28.75
+     - 37.70
      - ac
    * - Phase margin, gain 1
      - ≥ 55°
-     - 105.5
-     - 108.5
-     - 102.2
+     - 105.8
+     - 109.0
+     - 102.3
      - loop
    * - Common-mode loop margin (worse of rest and ±0.75 V)
      - ≥ 45°
-     - 71.7
-     - 75.3
-     - 67.7
+     - 81.7
+     - 83.4
+     - 79.4
      - loop
    * - V-to-I loop margin
      - ≥ 45°
-     - 83.7
-     - 84.2
-     - 83.0
+     - 69.8
+     - 71.1
+     - 68.1
      - loop
    * - Input noise at 100 kHz, amplifier
      - ≤ 18 nV/√Hz
-     - 11.27
-     - 10.74
-     - 11.97
+     - 11.14
+     - 10.59
+     - 11.84
      - noise
    * - Input noise at 100 kHz, at the pins
      - reported
-     - 34.66
-     - 33.20
-     - 36.44
+     - 34.49
+     - 33.01
+     - 36.27
      - noise
    * - Supply power
      - ≤ 4 mW at tt
-     - 3.42
-     - 
-     - 
+     - 3.674
+     -
+     -
      - power
-   * - Start-up, 1 µs and 100 µs ramps
+   * - Start-up, 1 µs ramp
      - ≤ 5 µs
-     - 0.013
-     - 0.014
-     - 0.012
+     - 0.96
+     - 1.36
+     - 0.67
      - startup
    * - Input offset after trim, 10 samples each
      - ≤ 0.5 mV
-     - 0.148 worst
-     - 0.165 worst
-     - 0.116 worst
+     - 0.124 worst
+     - 0.144 worst
+     - 0.130 worst
      - whole
    * - Calibration time from rst_n
      - ≤ 16 µs
@@ -189,45 +191,96 @@ Characteristics
      - whole
    * - Settling of a 1 V step to 0.1 %
      - ≤ 500 ns
-     - 63.97
-     - 105.67
-     - 63.91
+     - 66.0
+     - 100.6
+     - 64.0
      - whole
-   * - Trim DAC span, each direction
+   * - Output common mode from vcm, 10 samples each
+     - reported
+     - −20.7 to +55.8 mV
+     - −30.1 to +46.9 mV
+     - −10.4 to +64.4 mV
+     - whole
+   * - Trim DAC span, each direction, 10 samples each
      - ≥ 8 mV
-     - 8.82
-     - 9.15
-     - 8.64
+     - 8.107 least
+     - 8.200 least
+     - 8.170 least
      - dac
-   * - Largest trim DAC step, nominal
+   * - Largest trim DAC step, 10 samples each
      - ≤ 0.3 mV
-     - 0.280
-     - 0.294
-     - 0.275
-     - dac
-   * - Largest trim DAC step, 10 samples at tt
-     - ≤ 0.3 mV (project row)
-     - 0.328, missed
-     - 
-     - 
+     - 0.2892 worst
+     - 0.2961 worst
+     - 0.2868 worst
      - dac
    * - PSRR at 100 kHz, 10 samples at tt
      - ≥ 50 dB (stretch)
-     - 94.8 worst
-     - 
-     - 
+     - 85.4 worst
+     -
+     -
      - psrr
    * - Output swing at 3.0 V
      - ≥ 3 Vpp (stretch)
-     - 1.70
-     - 1.59
-     - 1.46
+     - 3.684
+     - 3.489
+     - 3.641
      - swing
 
-Offset before trim ranged from 0.08 to 2.97 mV over the 30 samples of the whole bench, the output
-common mode from −40 to +29 mV of vcm, and the closed-loop output offset was at most 0.33 mV.
-The common mode moves with swing: at ±0.5 V per side it is 55 mV further from vcm at ss_3v0_m20c
-(the swing bench, run by hand while it was written), which ends the swing row first.
+Offset before trim ranged from 0.28 to 1.46 mV over the 30 samples of the whole bench, and the
+closed-loop output offset was at most 0.29 mV. The output common mode is the figure that the
+CMFB's ±0.75 V input range costs: its transconductance is about 200 µS, so the mismatch of the
+mirrors around the tail moves the outputs by about 20 mV sigma.
+
+Compensation
+------------
+
+The nulling resistor is a PMOS in deep triode whose gate follows a replica of the output device, so
+its resistance tracks 1/gm of the second stage. From the ac bench (rz_ohm, and rz_gm2, its product
+with the output device's gm), on the CI run above and the crossings table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R_z (Ω)
+     - R_z · gm2
+   * - tt_3v3_27c
+     - 1120
+     - 1.594
+   * - ss_3v0_m20c
+     - 1275
+     - 1.682
+   * - ff_3v6_85c
+     - 996
+     - 1.523
+   * - ss_3v0_85c
+     - 1295
+     - 1.599
+   * - ff_3v6_m20c
+     - 988
+     - 1.633
+   * - ff_3v0_85c
+     - 1041
+     - 1.566
+   * - ff_wcs_3v3_27c
+     - 1165
+     - 1.572
+   * - ss_bcs_3v3_27c
+     - 1084
+     - 1.638
+
+R_z moves by ±13 % over the corners while R_z · gm2 stays within 1.52 to 1.68, so the zero stays
+on the output pole.
+
+Layout
+------
+
+The first stage is drawn by layout/tatfda_stage1.tcl in Magic from the kit's device generators: the
+input pair as two rows, ABBA over BAAB, between dummies, the CMFB pairs alike, cascodes and loads
+mirrored about the centre line, guard rings and substrate ties. It passes the kit's DRC deck and LVS,
+and layout/rules.py measures LU.b and the wide-metal spacing on it. It measures 71 µm by 204 µm.
+
+.. image:: stage1_layout.png
 
 Offset and noise are stated at the amplifier's own input, as for fully differential amplifiers. At the
 IP's pins the output offset is twice the input offset (offset_out_mv), and the four 10 kΩ resistors
@@ -241,15 +294,14 @@ Notes
 - bias_ok tracks a supply check as well as the reference current, so on a slow supply ramp it rises
   while avdd is still rising (22 µs before the end of a 100 µs ramp at tt_3v3_27c). Calibration waits
   for rst_n as well.
-- The kit's rppd model gives a noise power that rises as the square of the absolute temperature:
-  a lone resistor reads 0.96 of √(4kTR) at −20 °C, 1.05 at 27 °C and 1.15 at 85 °C.
+- A lone rppd resistor gives 1.000 of √(4kTR) in ``.noise`` at every corner and crossing.
 - The trim DAC's reference and array settle 3.6 to 4.8 µs after the start of a 1 µs ramp.
 
 Curves
 ------
 
-The curves are drawn by doc/plots.py from the runs at tt_3v3_27c that ``make plots`` makes, on the
-schematic netlists.
+The curves are drawn by doc/plots.py from the runs at tt_3v3_27c that ``make plots`` makes, with the
+extracted first stage.
 
 .. image:: open_loop.png
 .. image:: whole.png

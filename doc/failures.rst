@@ -92,7 +92,8 @@ the whole tail and the 10 kΩ degeneration drop put its tail device in triode, s
 drifted 15 mV and the swing ended at 1.46 to 1.70 Vpp at 3.0 V. Each output is now sensed at the
 midpoint of an rppd divider to vcm, so a pair sees half the swing, and each pair has its own two
 15 µA sources with 26 kΩ between the sources, which keeps the degeneration drop off the tail devices.
-The swing is 3.3 to 3.7 Vpp at 3.0 V on the three corners (schematic stage1, first runs).
+The swing is 3.49 to 3.68 Vpp at 3.0 V on the three corners (CI run of commit 9513ba2, extracted
+stage1).
 
 Output common mode that followed the mirror ratios
 --------------------------------------------------
@@ -102,8 +103,8 @@ about 15 mV. The tail diode's drain sat 0.4 V above the tail node, which alone p
 low at tt. A replica device at the input pair's density, its gate on vcm, now holds that drain at the
 tail node's voltage, and the nominal common mode lies within 14 mV of vcm at every corner and crossing.
 Under mismatch the mirrors (the 6 µm CMFB sources, the 12 µm tail diode and the bias diodes) still
-move it by about 20 mV sigma, 44 mV in the worst of the first five samples at tt_3v3_27c. No fix is
-made; a CMFB with gain ahead of the tail mirror is the next step.
+move it by about 20 mV sigma, from −30 to +64 mV over the 30 samples of the CI run of commit 9513ba2.
+No fix is made; a CMFB with gain ahead of the tail mirror is the next step.
 
 Operating points of the extracted stage1
 ----------------------------------------

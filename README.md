@@ -23,43 +23,78 @@ mode to vcm, and a StrongARM comparator reads the open-loop amplifier during cal
 
 ## Results
 
-Figures are from ngspice on the schematic netlists (no layout is drawn yet), with the kit's corner
-models.
+Figures are from ngspice with the kit's corner models. The first stage is simulated from its layout,
+extracted by Magic (capacitance only, through `signoff extract`); every other block is its schematic.
+signoff's table calls every row "met on the schematic", because the other blocks are schematics.
 
 | Figure | Limit | tt_3v3_27c | ss_3v0_m20c | ff_3v6_85c | Bench |
 |---|---|---|---|---|---|
-| DC gain | ≥ 75 dB | 104.87 | 104.94 | 103.31 | ac |
-| Unity-gain frequency | ≥ 20 MHz | 33.19 | 28.44 | 39.20 | ac |
-| Phase margin, gain 1 | ≥ 55° | 105.5 | 108.5 | 102.2 | loop |
-| Common-mode loop margin (worse of rest and ±0.75 V) | ≥ 45° | 71.7 | 75.3 | 67.7 | loop |
-| V-to-I loop margin | ≥ 45° | 83.7 | 84.2 | 83.0 | loop |
-| Input noise at 100 kHz, amplifier | ≤ 18 nV/√Hz | 11.27 | 10.74 | 11.97 | noise |
-| Input noise at 100 kHz, at the pins | reported | 34.66 | 33.20 | 36.44 | noise |
-| Supply power | ≤ 4 mW at tt | 3.42 |  |  | power |
-| Start-up, 1 µs and 100 µs ramps | ≤ 5 µs | 0.013 | 0.014 | 0.012 | startup |
-| Input offset after trim, 10 samples each | ≤ 0.5 mV | 0.148 worst | 0.165 worst | 0.116 worst | whole |
+| DC gain | ≥ 75 dB | 102.17 | 102.33 | 100.30 | ac |
+| Unity-gain frequency | ≥ 20 MHz | 32.71 | 28.75 | 37.70 | ac |
+| Nulling resistor rz_ohm | reported | 1120 Ω | 1275 Ω | 996 Ω | ac |
+| rz_ohm × gm of the output device (rz_gm2) | reported | 1.594 | 1.682 | 1.523 | ac |
+| Phase margin, gain 1 | ≥ 55° | 105.8 | 109.0 | 102.3 | loop |
+| Common-mode loop margin (worse of rest and ±0.75 V) | ≥ 45° | 81.7 | 83.4 | 79.4 | loop |
+| V-to-I loop margin | ≥ 45° | 69.8 | 71.1 | 68.1 | loop |
+| Input noise at 100 kHz, amplifier | ≤ 18 nV/√Hz | 11.14 | 10.59 | 11.84 | noise |
+| Input noise at 100 kHz, at the pins | reported | 34.49 | 33.01 | 36.27 | noise |
+| Lone rppd against √(4kTR) | 0.9 to 1.1 (project row) | 1.000 | 1.000 | 1.000 | noise |
+| Supply power | ≤ 4 mW at tt | 3.674 |  |  | power |
+| Start-up, 1 µs ramp (100 µs ramp: 0) | ≤ 5 µs | 0.96 | 1.36 | 0.67 | startup |
+| Input offset after trim, 10 samples each | ≤ 0.5 mV | 0.124 worst | 0.144 worst | 0.130 worst | whole |
+| Input offset before trim, 10 samples each | reported | 0.30 to 1.45 | 0.28 to 1.46 | 0.32 to 1.43 | whole |
 | Calibration time from rst_n | ≤ 16 µs | 12.63 | 12.63 | 12.63 | whole |
-| Settling of a 1 V step to 0.1 % | ≤ 500 ns | 63.97 | 105.67 | 63.91 | whole |
-| Trim DAC span, each direction | ≥ 8 mV | 8.82 | 9.15 | 8.64 | dac |
-| Largest trim DAC step, nominal | ≤ 0.3 mV | 0.280 | 0.294 | 0.275 | dac |
-| Largest trim DAC step, 10 samples at tt | ≤ 0.3 mV (project row) | 0.328, missed |  |  | dac |
-| PSRR at 100 kHz, 10 samples at tt | ≥ 50 dB (stretch) | 94.8 worst |  |  | psrr |
-| Output swing at 3.0 V | ≥ 3 Vpp (stretch) | 1.70 | 1.59 | 1.46 | swing |
+| Settling of a 1 V step to 0.1 %, nominal | ≤ 500 ns | 66.0 | 100.6 | 64.0 | whole |
+| Settling to the output's own final value, 10 samples each | reported | 61.6 to 69.4 | 95.3 to 104.2 | 62.8 to 65.2 | whole |
+| Closed-loop gain error, 10 samples each | reported | −0.117 to +0.066 % | −0.118 to +0.075 % | −0.119 to +0.063 % | whole |
+| Output common mode from vcm, nominal | reported | −2.5 mV | −12.1 mV | +8.0 mV | whole |
+| Output common mode from vcm, 10 samples each | reported | −20.7 to +55.8 mV | −30.1 to +46.9 mV | −10.4 to +64.4 mV | whole |
+| Trim DAC span, each direction, nominal | ≥ 8 mV | 8.389 | 8.519 | 8.423 | dac |
+| Largest trim DAC step, nominal | ≤ 0.3 mV | 0.2666 | 0.2707 | 0.2677 | dac |
+| Trim DAC span, 10 samples each | ≥ 8 mV (project row) | 8.107 least | 8.200 least | 8.170 least | dac |
+| Largest trim DAC step, 10 samples each | ≤ 0.3 mV (project row) | 0.2892 worst | 0.2961 worst | 0.2868 worst | dac |
+| Smallest trim DAC step, 10 samples at tt | ≥ 0 mV | 0.2420 |  |  | dac |
+| PSRR at 100 kHz, 10 samples at tt | ≥ 50 dB (stretch) | 85.4 worst |  |  | psrr |
+| Output swing at 3.0 V | ≥ 3 Vpp (stretch) | 3.684 | 3.489 | 3.641 | swing |
+| Start-up with the pins at 0 V until the amplifier is up | ≤ 5 µs (project row) | 0 | 0 | 0 | startup_late |
 
-All figures are from the CI run of 2026-12-25 (`signoff run signoff/tatfda.toml` in `make check`), on the schematic netlists of every block, nominal devices unless samples are named. Offset before trim ranged from 0.08 to 2.97 mV over the 30 samples, the output common mode from −40 to +29 mV of vcm, and the closed-loop output offset was at most 0.33 mV. The whole run with +1.26 mV at the inp gate ended 0.004 mV from zero.
+The nominal step settles in 64 to 101 ns. settle_ns reads the output against −1 times the change at
+the pins, so a sample whose feedback resistors leave more than 0.1 % of gain error prints the end of
+its window, 1500 ns (1 of 10 samples at tt_3v3_27c and 2 of 10 at ss_3v0_m20c); settle_final_ns
+reads the same step against the output's own final value. The settling rows are nominal. The
+output common mode under mismatch is the cost of the CMFB's ±0.75 V input range (see the design
+failures). In the known-offset case of signoff/tatfda_r1.toml (schematics, +1.26 mV on the inp
+device, tt_3v3_27c) the offset after trim is 0.067 mV.
 
-The full table of every row at every corner is written by each signoff run to
-`build/signoff/tatfda/spec/table.md`. What is not met or not built yet is listed in `signoff/pending`.
+The drawn first stage (signoff/tatfda_stage1.toml) passes DRC in the kit's KLayout deck and LVS, and
+its gain-bandwidth into o1, biased with 10 µA a branch and loaded as by the second stage, is
+27.5 MHz at tt_3v3_27c, 26.8 MHz at ss_3v0_m20c and 27.2 MHz at ff_3v6_85c (at least 22 MHz). The
+layout measures 71 µm by 204 µm (14,699 µm²); doc/stage1_layout.png shows it.
+
+All figures are from the CI run of commit 9513ba2 on 2026-12-25 (`HOME=$(mktemp -d) CI=true bash
+.ci/run` on a fresh clone, which runs `signoff run` on each configuration in `make check`). The
+crossings of the specification's ranges are in doc/crossings.rst. The full table of every row at
+every corner is written by each signoff run to `build/signoff/tatfda/spec/table.md`. What is not met
+or not built yet is listed in `signoff/pending`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, compiles the logic and runs the whole bench at tt_3v3_27c, printing its figures |
-| `make check` | runs `signoff run` on each configuration in signoff/, then the project's own tests |
-| `make plots` | reruns ac, dac and whole at tt_3v3_27c and redraws the datasheet's curves |
+| `make` | netlists the schematics, compiles the logic, draws stage1 and runs the whole bench at tt_3v3_27c, printing its figures |
+| `make layout` | runs layout/tatfda_stage1.tcl in Magic, which writes build/layout/tatfda_stage1.gds |
+| `make rules` | measures LU.b and the wide-metal spacing on that GDS with layout/rules.py |
+| `make check` | runs `signoff run` on each configuration in signoff/, the rule script on stage1, then the project's own tests |
+| `make plots` | reruns ac, dac and whole at tt_3v3_27c and redraws the datasheet's curves (installs matplotlib with pip if it is missing) |
+| `make layout-png` | redraws doc/stage1_layout.png with KLayout |
 
 `.ci/run` installs what is missing, calls `make check` and prints `signoff/pending`.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/tatfda.toml | models | every locked row and the project's own rows, with stage1 extracted from its layout and the other blocks as schematics, and the planted trim DAC fault |
+| signoff/tatfda_r1.toml | models | the known-offset case (+1.26 mV on the inp device), on the schematics, because the extracted stage1 splits that device into fingers under other names |
+| signoff/tatfda_stage1.toml | analog | DRC and LVS of stage1, its gain-bandwidth into o1 on the extracted netlist, and the planted layout fault |
 
 ## Tools
 
@@ -68,6 +103,8 @@ The full table of every row at every corner is written by each signoff run to
 | signoff | the project's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | ngspice 45 with d_cosim and Icarus (ivlng) | every bench |
 | xschem | netlists of the leaf cells |
+| Magic 8.3 | the layout of stage1, from the kit's device generators |
+| KLayout (the klayout module of `$PYTHON_EXE`) | the rule script and the layout's picture |
 | Icarus Verilog 13 | the calibration logic, in d_cosim and in the trim search bench |
 | Python 3 | the schematic generators and the measure tests; matplotlib for `make plots` only |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
@@ -78,7 +115,7 @@ The full table of every row at every corner is written by each signoff run to
 |---|---|---|---|
 | inp, inn | input | analog | differential input, common mode 1.5 V |
 | outp, outn | output | analog | to the ADC, 2 pF per side, common mode set by vcm |
-| vcm | input | analog | 1.5 V reference; it feeds the trim DAC's divider (6 µA) and gates only |
+| vcm | input | analog | 1.5 V reference; it feeds the trim DAC's divider (6 µA), the CMFB's sense dividers (their differential currents cancel) and gates |
 | clk | input | dvdd | 4 MHz calibration clock |
 | rst_n | input | dvdd | active low; release it only once avdd, dvdd and vcm are all within range, because calibration runs once and holds its code |
 | cal_done | output | dvdd | high once the trim code is final |
@@ -90,9 +127,10 @@ The full table of every row at every corner is written by each signoff run to
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics and the scripts that write the two generated ones |
+| layout | the Magic script of stage1, the rule script and the picture script |
 | netlist | tatfda_amplifier.spice and tatfda_analog.spice, the SPICE above the leaves |
 | rtl | tatfda_cal.sv |
 | bench | ngspice decks, the logic harness and the trim search bench |
 | signoff | configuration, locked limits, pending list |
-| doc | datasheet, design review, design failures, benchmarks |
-| tests | cases and the measure tests |
+| doc | datasheet, design review, design failures, crossings, benchmarks |
+| tests | cases, the measure tests, the rule script's tests and the planted faults |
