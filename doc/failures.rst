@@ -91,7 +91,7 @@ The CMFB pairs took the outputs at their gates. At ±0.37 V per side the vcm-sid
 the whole tail and the 10 kΩ degeneration drop put its tail device in triode, so the common mode
 drifted 15 mV and the swing ended at 1.46 to 1.70 Vpp at 3.0 V. Each output is now sensed at the
 midpoint of an rppd divider to vcm, so a pair sees half the swing, and each pair has its own two
-15 µA sources with 26 kΩ between the sources, which keeps the degeneration drop off the tail devices.
+15 µA sources with 28 kΩ between the sources, which keeps the degeneration drop off the tail devices.
 The swing is 3.49 to 3.68 Vpp at 3.0 V on the three corners (CI run of commit 9513ba2, extracted
 stage1).
 

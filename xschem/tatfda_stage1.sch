@@ -78,7 +78,7 @@ half the swing and stays linear to 0.75 V per side} 1400 -180 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1400 650 0 0 {name=R3 w=1e-6 l=90e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 620 0 1 {name=l201 lab=outp}
 C {lab_pin.sym} 1400 680 0 1 {name=l202 lab=sp}
-T {divider, about 23 kohm each half, far above the 10 kohm feedback load} 1420 670 0 0 0.2 0.2 {}
+T {divider, about 25 kohm each half, far above the 10 kohm feedback load} 1420 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 800 0 0 {name=R4 w=1e-6 l=90e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 770 0 1 {name=l203 lab=sp}
 C {lab_pin.sym} 1400 830 0 1 {name=l204 lab=vcm}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 1720 250 0 1 {name=l216 lab=avss}
 C {sg13g2_pr/rppd.sym} 1550 330 0 0 {name=R1 w=1e-6 l=100e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1550 300 0 1 {name=l217 lab=s1a}
 C {lab_pin.sym} 1550 360 0 1 {name=l218 lab=s1b}
-T {degeneration between the sources, about 26 kohm;
+T {degeneration between the sources, about 28 kohm;
 the pair steers fully only past 0.5 V at its gates} 1570 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 500 0 0 {name=M12 l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 470 0 1 {name=l219 lab=s1a}
