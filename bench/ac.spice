@@ -1,30 +1,7 @@
 tatfda ac: open-loop differential gain, unity-gain frequency and the nulling resistor
 * the loop is opened for ac by an rc servo at the amplifier's inputs, so the
 * amplifier drives R_f, the comparator and 2 pF while its dc point stays closed-loop
-.include netlist/tatfda_amplifier.spice
-.include bench/frontend.spice
-
-xamp avdd 0 dvdd ampp ampn outp outn outp outn vcm
-+ 0 avdd 0 avdd 0 avdd 0 avdd 0 avdd avdd 0 0 avdd 0 avdd bias_ok tatfda_amplifier
-
-rservop sump ampp 1g
-rservon sumn ampn 1g
-cservop ampp acp 1
-cservon ampn acn 1
-vacp acp 0 dc 0 ac 0.5
-vacn acn 0 dc 0 ac -0.5
-
-.options method=gear reltol=1e-4
-.nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5 v(ampp)=1.5 v(ampn)=1.5
-
-* nulling resistor probe, idle until the measure drives it
-irz xamp.o1n xamp.xstage2.zp dc 0 ac 0
-
-* the output device's drain current has no branch of its own, so its gm is read from the device;
-* the name holds because stage2 stays a schematic in signoff
-.control
-set output_gm = "@n.xamp.xstage2.xm1.nsg13_hv_pmos[gm]"
-.endc
+.include bench/ac_circuit.spice
 
 .include bench/op_measure.spice
 .include bench/ac_measure.spice

@@ -1,0 +1,90 @@
+* the model bench's closed-loop runs: trim dac unit, output limits, closed-loop response, slew rate,
+* and the 1 V step that the model is compared on; the pins step at 100 ns with a 1 ns edge, as in the whole bench
+.include netlist/tatfda_amplifier.spice
+.include bench/frontend.spice
+
+xamp avdd 0 dvdd sump sumn outp outn outp outn vcm
++ b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b b5 b5b 0 avdd 0 avdd bias_ok tatfda_amplifier
+
+* trim code from six 0/1 sources, set to 32, the reset code
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 0
+vcode5 code5 0 1
+bb0 b0 0 v=v(avdd)*v(code0)
+bb1 b1 0 v=v(avdd)*v(code1)
+bb2 b2 0 v=v(avdd)*v(code2)
+bb3 b3 0 v=v(avdd)*v(code3)
+bb4 b4 0 v=v(avdd)*v(code4)
+bb5 b5 0 v=v(avdd)*v(code5)
+bbb0 b0b 0 v=v(avdd)*(1-v(code0))
+bbb1 b1b 0 v=v(avdd)*(1-v(code1))
+bbb2 b2b 0 v=v(avdd)*(1-v(code2))
+bbb3 b3b 0 v=v(avdd)*(1-v(code3))
+bbb4 b4b 0 v=v(avdd)*(1-v(code4))
+bbb5 b5b 0 v=v(avdd)*(1-v(code5))
+
+.options method=gear reltol=1e-4
+.nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5 v(xamp.o1p)={vdd-1.05} v(xamp.o1n)={vdd-1.05}
+
+.include bench/op_measure.spice
+
+.control
+* codes 0 and 63, whose outputs differ by 2 x 126 V_u
+alter vcode5 dc = 0
+op
+let vod_zero = v(outp)-v(outn)
+echo "vod_zero = $&vod_zero"
+foreach bit 0 1 2 3 4 5
+  alter vcode$bit dc = 1
+end
+op
+let vod_full = v(outp)-v(outn)
+echo "vod_full = $&vod_full"
+foreach bit 0 1 2 3 4
+  alter vcode$bit dc = 0
+end
+
+* output limits, with the pins 4 V apart
+alter vdiff dc = 4
+op
+let out_low = v(outp)
+let out_high = v(outn)
+echo "out_low = $&out_low"
+echo "out_high = $&out_high"
+alter vdiff dc = 0
+
+* closed-loop response from the pins
+alter @vdiff[acmag] = 1
+ac dec 20 100k 1g
+let closed = (v(outp)-v(outn))/(v(inp)-v(inn))
+let closed_db = db(closed)
+let closed_phase = 180/pi*cph(closed)
+wrdata closed_gain.txt closed_db closed_phase
+alter @vdiff[acmag] = 0
+
+* slew rate from a 2 V step, the mean slope between 20 % and 70 % of the way, clear of the
+* edge's feedthrough; a larger step takes the tail out of saturation
+save v(outp) v(outn) v(inp) v(inn)
+alter @vdiff[pwl] = [ 0 0 100n 0 101n 2 ]
+tran 0.5n 300n 0 2n
+let vod = v(outp)-v(outn)
+let vod_start = vod[0]
+meas tran vod_end avg vod from=250n to=300n
+let level_20 = vod_start+0.2*(vod_end-vod_start)
+let level_70 = vod_start+0.7*(vod_end-vod_start)
+meas tran t_20 when vod=level_20 fall=1
+meas tran t_70 when vod=level_70 fall=1
+let slew_v_us = abs(level_70-level_20)/(t_70-t_20)/1e6
+echo "slew_v_us = $&slew_v_us"
+
+* the 1 V step
+alter @vdiff[pwl] = [ 0 0 100n 0 101n 1 ]
+tran 0.5n 700n 0 2n
+let vod = v(outp)-v(outn)
+let vid = v(inp)-v(inn)
+wrdata step_waves.txt vod vid
+rusage time
+.endc

@@ -1,0 +1,56 @@
+`timescale 1ns/1ps
+
+// the model bench's 1 V step on the real-number model, with the parameters of its transistor runs
+module tatfda_model_step_tb;
+
+  `include "model_params.svh"
+
+  localparam real STEP_AT = 100.0;
+  localparam real EDGE    = 1.0;
+  localparam real END     = 700.0;
+  localparam real SAMPLE  = 0.2;
+  localparam real SOURCE  = 100.0;
+
+  real inp = 1.5, inn = 1.5, vcm = 1.5, outp, outn, step;
+  logic dout;
+  string waves;
+  integer file;
+
+  // the pins' 100 ohm sources add to R_in
+  tatfda_model_core #(
+    .A0_DB(A0_DB), .GM1(GM1), .CC(CC), .GM2(GM2), .R_Z(R_Z), .F_P2(F_P2), .I_TAIL(I_TAIL),
+    .V_U(V_U), .OUT_HIGH(OUT_HIGH), .OUT_LOW(OUT_LOW), .F_CM(F_CM), .C_F(C_F), .C_IN(C_IN),
+    .R_IN(10e3 + SOURCE)
+  ) amplifier (
+    .inp(inp), .inn(inn), .vcm(vcm), .cal(1'b0), .s_rst(1'b0), .shift(1'b0), .comp_clk(1'b0),
+    .trim(6'd32), .outp(outp), .outn(outn), .dout(dout)
+  );
+
+  initial begin
+    if (!$value$plusargs("waves=%s", waves)) waves = "model_waves.txt";
+    file = $fopen(waves, "w");
+    if (file == 0) begin
+      $display("Error: cannot write %s", waves);
+      $finish(1);
+    end
+  end
+
+  // pins ramp over 1 ns, as the transistor run's source does
+  always begin
+    step = $realtime < STEP_AT ? 0.0
+         : $realtime < STEP_AT + EDGE ? ($realtime - STEP_AT) / EDGE : 1.0;
+    inp = 1.5 + step / 2.0;
+    inn = 1.5 - step / 2.0;
+    #(SAMPLE / 4);
+  end
+
+  always begin
+    #(SAMPLE);
+    $fdisplay(file, "%.4f %.9e %.9e", $realtime, outp - outn, inp - inn);
+    if ($realtime >= END) begin
+      $fclose(file);
+      $finish;
+    end
+  end
+
+endmodule
