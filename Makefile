@@ -9,7 +9,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: plots all netlist rtl layout layout-png rules whole check signoff test test-generated test-search test-measure test-rules clean
+.PHONY: plots all netlist rtl layout layout-png rules whole check signoff test test-generated test-search test-measure test-rules \
+  test-model model-params record-step flow clean
 all: netlist rtl layout whole
 
 netlist: $(NETLISTS)
@@ -49,7 +50,7 @@ check: netlist rtl layout signoff rules test
 signoff: netlist rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: test-generated test-search test-measure test-rules
+test: test-generated test-search test-measure test-rules test-model
 	@passed=$$(cat build/test/*.passed | awk '{s+=$$1} END {print s}'); \
 	failed=$$(cat build/test/*.failed | awk '{s+=$$1} END {print s}'); \
 	echo "tests: $$passed passed, $$failed failed" | tee build/test/summary; test "$$failed" -eq 0
@@ -85,11 +86,30 @@ test-measure:
 	@mkdir -p build/test
 	python3 tests/measure/run.py build/test/measure
 
+# the model bench's measures and fits, on responses with known answers
+test-model:
+	@mkdir -p build/test
+	python3 tests/model/run.py build/test/model
+
 # the rule script on small layouts with known answers
 test-rules:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
 	@mkdir -p build/test
 	$(PYTHON_EXE) tests/rules/run.py build/test/rules
+
+# the model's per-corner table, from the model bench at each corner
+model-params: netlist rtl layout
+	signoff sim signoff/tatfda.toml model -j 3 --out build/run/model_params
+	python3 model/write_params.py build/run/model_params/spec/model model/tatfda_model_params.svh
+
+# settling of the model over step amplitudes, with the parameters of the last make model-params
+record-step:
+	@mkdir -p build/record
+	python3 bench/record_step.py build/run/model_params/spec/model build/record/step | tee build/record/step.md
+
+# the logic through the kit's stock OpenROAD flow
+flow:
+	bash flow/run.sh
 
 # the datasheet's curves, from runs at the typical corner; matplotlib is needed here only
 plots: netlist rtl layout

@@ -174,7 +174,7 @@ def fit_summing_node(rows, amplifier, c_f, top):
 
 # settling
 
-def settle_ns(rows, step_ns=STEP_NS, final_ns=FINAL_NS, tolerance=TOLERANCE):
+def settle_ns(rows, step_ns=STEP_NS, final_ns=FINAL_NS, tolerance=TOLERANCE, least_step=0.5):
     """Time from the step at the pins until the output's change stays within tolerance of the pins'
     step around its own final value, the mean of the last final_ns. rows: ns, vod, vid."""
     if len(rows) < 10:
@@ -188,7 +188,7 @@ def settle_ns(rows, step_ns=STEP_NS, final_ns=FINAL_NS, tolerance=TOLERANCE):
     vod_final = sum(row[1] for row in after) / len(after)
     vid_final = sum(row[2] for row in after) / len(after)
     step = vid_final - vid_before
-    if abs(step) < 0.5:
+    if abs(step) < least_step:
         raise BenchError("the pins did not step")
     if (vod_final - vod_before) / step > -0.5:
         raise BenchError("the output did not follow the step at the pins")

@@ -12,6 +12,7 @@ module tatfda_model_step_tb;
   localparam real SOURCE  = 100.0;
 
   real inp = 1.5, inn = 1.5, vcm = 1.5, outp, outn, step;
+  real start_level = 0.0, end_level = 1.0;
   logic dout;
   string waves;
   integer file;
@@ -28,6 +29,8 @@ module tatfda_model_step_tb;
 
   initial begin
     if (!$value$plusargs("waves=%s", waves)) waves = "model_waves.txt";
+    void'($value$plusargs("before=%f", start_level));
+    void'($value$plusargs("after=%f", end_level));
     file = $fopen(waves, "w");
     if (file == 0) begin
       $display("Error: cannot write %s", waves);
@@ -37,8 +40,9 @@ module tatfda_model_step_tb;
 
   // pins ramp over 1 ns, as the transistor run's source does
   always begin
-    step = $realtime < STEP_AT ? 0.0
-         : $realtime < STEP_AT + EDGE ? ($realtime - STEP_AT) / EDGE : 1.0;
+    step = $realtime < STEP_AT ? start_level
+         : $realtime < STEP_AT + EDGE ? start_level + (end_level - start_level) * ($realtime - STEP_AT) / EDGE
+         : end_level;
     inp = 1.5 + step / 2.0;
     inn = 1.5 - step / 2.0;
     #(SAMPLE / 4);

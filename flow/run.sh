@@ -1,0 +1,64 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+cd "$root"
+
+fail() { echo "flow: $*" >&2; exit 1; }
+
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold ORFS"
+for tool in make yosys openroad klayout; do
+  command -v "$tool" > /dev/null || fail "$tool is not on the PATH"
+done
+
+# fresh work folder, which is also HOME for the tools
+work=$root/build/flow
+rm -rf "$work"
+mkdir -p "$work/home" "$work/runtime"
+chmod 700 "$work/runtime"
+export HOME=$work/home XDG_RUNTIME_DIR=$work/runtime
+
+results=$work/results/ihp-sg13g2/tatfda_cal/base
+logs=$work/logs/ihp-sg13g2/tatfda_cal/base
+reports=$work/reports/ihp-sg13g2/tatfda_cal/base
+
+# stock flow, run from the work folder because some steps write to the current folder
+if ! (cd "$work" && make -f "$FLOW_HOME/Makefile" \
+        DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" FLOW_VARIANT=base \
+        NUM_CORES=1 finish) > "$work/flow.log" 2>&1; then
+  tail -n 30 "$work/flow.log" >&2
+  fail "the flow stopped, see build/flow/flow.log"
+fi
+for file in 6_final.odb 6_final.gds; do
+  [ -s "$results/$file" ] || fail "the flow wrote no $file"
+done
+
+# violations after the router's last pass, checked against its report
+[ -s "$logs/5_2_route.log" ] || fail "no detailed routing log"
+[ -f "$reports/5_route_drc.rpt" ] || fail "no 5_route_drc.rpt"
+drc=$(sed -n 's/.*Number of violations = \([0-9][0-9]*\)\..*/\1/p' "$logs/5_2_route.log" | tail -n 1)
+[[ $drc =~ ^[0-9]+$ ]] || fail "no violation count in 5_2_route.log"
+listed=$(grep -c 'violation type' "$reports/5_route_drc.rpt" || true)
+[ "$listed" -eq "$drc" ] || fail "the router counted $drc violations and 5_route_drc.rpt lists $listed"
+
+# each corner in a session of its own
+for corner in slow fast; do
+  if ! CORNER=$corner RESULTS_DIR=$results SDC=$root/flow/tatfda_cal.sdc \
+       openroad -no_init -threads 1 -exit flow/timing.tcl > "$work/timing_$corner.log" 2>&1; then
+    tail -n 20 "$work/timing_$corner.log" >&2
+    fail "timing at the $corner corner stopped, see build/flow/timing_$corner.log"
+  fi
+done
+
+slack() {
+  local value
+  value=$(sed -n 's/^worst_slack \(-\{0,1\}[0-9][0-9]*\.[0-9]*\)$/\1/p' "$work/timing_$1.log")
+  [[ $value =~ ^-?[0-9]+\.[0-9]+$ ]] || fail "no slack in timing_$1.log"
+  echo "$value"
+}
+slow=$(slack slow)
+fast=$(slack fast)
+
+echo "drc_violations = $drc"
+echo "slack_slow_ns = $slow"
+echo "slack_fast_ns = $fast"
