@@ -272,6 +272,133 @@ with the output device's gm), on the CI run above and the crossings table:
 R_z moves by ±13 % over the corners while R_z · gm2 stays within 1.52 to 1.68, so the zero stays
 on the output pole.
 
+Real-number model
+-----------------
+
+model/tatfda_model.sv holds the driver for a chip's simulations. It has been run in Icarus only. ``tatfda_model``
+has the IP's pins and contains the calibration logic rtl/tatfda_cal.sv around ``tatfda_model_core``,
+the amplifier closed by its feedback network together with the trim DAC, the calibration switches and
+the comparator. The parameter CORNER picks one of the three columns of the table below.
+
+.. list-table:: Ports of tatfda_model
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - inp, inn
+     - input real
+     - pins, in volts
+   * - vcm
+     - input real
+     - common-mode reference
+   * - outp, outn
+     - output real
+     - outputs, in volts, updated every STEP_NS (10 ps)
+   * - clk, rst_n
+     - input logic
+     - as on the IP
+   * - trim[5:0], cal_done
+     - output logic
+     - as on the IP
+
+The parameters OFFSET and COMPARATOR_OFFSET (volts) set the amplifier's input offset and the
+comparator's offset, and START_NS the time from power-up to bias_ok (2 µs). The core's variables
+``offset`` and ``comparator_offset`` may also be changed while a simulation runs.
+
+The first stage drives the Miller capacitor with gm1·v_id, limited to ±I_tail by a tanh, against
+the pole ω_u/A0 with ω_u = gm1/C_c. The second state follows the first through the output pole ω_p2
+and the zero of C_c with the nulling resistor, whose time constant is C_c·(R_z − 1/gm2). Each summing
+node has R_in from its pin, R_f ∥ C_f from its output and C_in to ground, and while cal is high both
+are tied to vcm. The trim DAC adds V_u·(2c − 63) at the input, and −V_u more while shift is high. s_rst
+clears both states, the output common mode follows vcm with the CMFB's bandwidth f_cm, and each output
+is limited to OUT_LOW and OUT_HIGH. The comparator samples outp − outn plus its offset on the rising
+edge of comp_clk.
+
+The model bench (``[[bench]] model``, bench/model.py) makes the parameters at each corner from the
+transistors, with the extracted stage1 and the schematics of the other blocks. The open-loop response
+of the ac bench gives A0 and, fitted from a decade below to twice the crossover, ω_u and ω_p2. R_z and
+gm2 come from the ac bench's probe, C_c and C_f from one capacitor of each size alone, f_cm from the
+output common mode against vcm, V_u from codes 0 and 63, the slew rate from a 2 V step (I_tail is that
+rate times C_c), and the output limits from a 4 V step at the pins. C_in is then fitted so that the
+model's closed-loop response matches the transistors' from 1 MHz to the crossover. The same 1 V step,
+with 100 Ω sources and a 1 ns edge, is run on the model in Icarus and on the transistors, and the
+bench prints both settling times to 0.1 % and settle_error_pct.
+
+.. list-table:: Model parameters, written by ``make model-params`` from the model bench at each corner
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - tt_3v3_27c
+     - ss_3v0_m20c
+     - ff_3v6_85c
+   * - A0_DB
+     - open-loop DC gain (dB)
+     - 102.2
+     - 102.3
+     - 100.3
+   * - GM1
+     - first-stage transconductance, ω_u·C_c (mS)
+     - 1.484
+     - 1.338
+     - 1.63
+   * - CC
+     - Miller capacitor (pF)
+     - 8.005
+     - 8.803
+     - 7.207
+   * - GM2
+     - output device transconductance (mS)
+     - 1.423
+     - 1.32
+     - 1.53
+   * - R_Z
+     - nulling resistor (Ω)
+     - 1120
+     - 1275
+     - 996
+   * - F_P2
+     - output pole (MHz)
+     - 62.87
+     - 58.16
+     - 67.24
+   * - I_TAIL
+     - current that slews C_c (µA)
+     - 238.1
+     - 178
+     - 321.8
+   * - V_U
+     - trim DAC unit at the input (mV)
+     - 0.1332
+     - 0.1352
+     - 0.1337
+   * - OUT_HIGH
+     - highest output (V)
+     - 3.243
+     - 2.952
+     - 3.525
+   * - OUT_LOW
+     - lowest output (V)
+     - 0.1177
+     - 0.1353
+     - 0.108
+   * - F_CM
+     - common-mode bandwidth (MHz)
+     - 2.428
+     - 1.892
+     - 3.171
+   * - C_F
+     - feedback capacitor (pF)
+     - 0.4011
+     - 0.4409
+     - 0.3614
+   * - C_IN
+     - summing-node capacitance (pF)
+     - 0.8228
+     - 0.9564
+     - 0.7136
+
 Layout
 ------
 

@@ -137,3 +137,15 @@ common-mode loop through the second stage, both schematics, so signoff held the 
 schematic. The bench now copies the bias cell's output branches and the second stage's devices with
 kit devices, each branch fed 10 µA from the bench, so the drawn stage1 is the only cell of the IP in
 it.
+
+Model that settled 39 % slow
+----------------------------
+The first model closed the amplifier through a resistive divider, with the open-loop response fitted
+at the gates and a slew rate read from a 4 V step. At tt_3v3_27c it settled in 97 ns against 70 ns on
+the transistors. Two causes were found. The summing nodes carry about 0.8 pF, while C_f is 0.40 pF, so
+the feedback factor is not flat, and the closed loop on the transistors has two poles near 20 MHz
+where the divider gave one at 13 MHz. A 4 V step also takes the tail node out of saturation, so it
+read 21.6 V/µs where a 2 V step reads 29.7 V/µs. The model now has R_in, R_f ∥ C_f and C_in at each
+summing node, C_in is fitted to the closed-loop response of the transistors, and the slew rate comes
+from a 2 V step. The three corners then agreed within 1.2 to 1.8 % (model bench, runs of this
+session with the extracted stage1).

@@ -2,6 +2,7 @@
 """Draw the datasheet's curves from the typical-corner runs that `make plots` makes."""
 
 import os
+import re
 import sys
 
 import matplotlib
@@ -10,14 +11,28 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
-RUNS = "build/signoff/tatfda.sim.{bench}/spec/{bench}/tt_3v3_27c/{name}"
+RUNS = "build/signoff/tatfda.sim.{bench}/spec/{bench}/{corner}/{name}"
+CORNERS = ["tt_3v3_27c", "ss_3v0_m20c", "ff_3v6_85c"]
 
 
-def table(bench, name):
-    path = RUNS.format(bench=bench, name=name)
+def path_of(bench, name, corner="tt_3v3_27c"):
+    path = RUNS.format(bench=bench, name=name, corner=corner)
     if not os.path.exists(path):
         sys.exit(f"no data at {path}: run make plots")
-    return numpy.loadtxt(path)
+    return path
+
+
+def table(bench, name, corner="tt_3v3_27c"):
+    return numpy.loadtxt(path_of(bench, name, corner))
+
+
+def figure_of(bench, name, corner):
+    with open(path_of(bench, "command.log" if bench == "model" else "run.log", corner)) as handle:
+        for line in handle:
+            match = re.match(rf"^{name} = (\S+)", line)
+            if match:
+                return float(match.group(1))
+    sys.exit(f"no {name} in the {bench} run at {corner}")
 
 
 def two_panels(title):
@@ -68,7 +83,46 @@ def dac():
     figure.savefig("doc/dac.png", dpi=90)
 
 
+def step():
+    transistor = table("model", "step_waves.txt")
+    model = table("model", "model_waves.txt")
+    figure, top, bottom = two_panels("1 V step, tt_3v3_27c, extracted stage1 and model")
+    final = transistor[-1, 1]
+    top.plot(transistor[:, 0] * 1e9, transistor[:, 1], label="transistors")
+    top.plot(model[:, 0], model[:, 1], "--", label="model")
+    top.set_ylabel("outp - outn (V)")
+    top.legend()
+    bottom.semilogy(transistor[:, 0] * 1e9, abs(transistor[:, 1] - final) * 1e3)
+    bottom.semilogy(model[:, 0], abs(model[:, 1] - model[-1, 1]) * 1e3, "--")
+    bottom.axhline(1.0, color="grey", linewidth=0.8)
+    bottom.set_ylim(1e-2, 2e3)
+    bottom.set_xlim(80, 300)
+    bottom.set_ylabel("from final (mV)")
+    bottom.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig("doc/step.png", dpi=90)
+
+
+def nulling_resistor():
+    resistance = [figure_of("ac", "rz_ohm", corner) for corner in CORNERS]
+    product = [figure_of("ac", "rz_gm2", corner) for corner in CORNERS]
+    inverse_gm2 = [r / p for r, p in zip(resistance, product)]
+    figure, axis = plt.subplots(figsize=(5.5, 3.2))
+    positions = numpy.arange(len(CORNERS))
+    axis.bar(positions - 0.2, resistance, 0.4, label="R_z")
+    axis.bar(positions + 0.2, inverse_gm2, 0.4, label="1/gm2")
+    axis.set_xticks(positions, CORNERS)
+    axis.set_ylabel("ohm")
+    axis.legend(loc="lower right")
+    axis.grid(True, axis="y", alpha=0.3)
+    axis.set_title("nulling resistor against the output stage, extracted stage1")
+    figure.tight_layout()
+    figure.savefig("doc/nulling_resistor.png", dpi=90)
+
+
 if __name__ == "__main__":
     open_loop()
     whole()
     dac()
+    step()
+    nulling_resistor()

@@ -4,6 +4,8 @@
 import cmath
 import math
 import os
+import re
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "bench"))
@@ -117,6 +119,20 @@ with open(garbled, "w") as handle:
     handle.write("1 2 3 4\n" * 12 + "1 2 3\n")
 fails("short row", model.columns, garbled, 4, says="columns")
 fails("missing file", model.columns, os.path.join(folder, "absent.txt"), 4, says="cannot read")
+
+# the model's top in icarus: calibration with a known offset, then a step
+vvp = os.path.join(folder, "top.vvp")
+compiled = subprocess.run(["iverilog", "-g2012", "-I", "model", "-o", vvp, "rtl/tatfda_cal.sv",
+                           "model/tatfda_model.sv", "tests/model/tatfda_model_top_tb.sv"],
+                          capture_output=True, text=True)
+check("model top compiles", compiled.returncode == 0, compiled.stderr.strip())
+if compiled.returncode == 0:
+    ran = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True)
+    summary = re.search(r"^model top: code (\d+), residual \S+ mV, (\d+) failures$", ran.stdout, re.M)
+    check("model top runs", ran.returncode == 0 and summary is not None, ran.stdout.strip())
+    if summary:
+        check("model top calibrates and steps", summary.group(2) == "0", ran.stdout.strip())
+        check("model top finds code 28 for +1 mV", summary.group(1) == "28", summary.group(0))
 
 print(f"model tests: {results['passed']} passed, {results['failed']} failed")
 with open(os.path.join(folder, "..", "model.passed"), "w") as handle:
