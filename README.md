@@ -87,6 +87,9 @@ or not built yet is listed in `signoff/pending`.
 | `make check` | runs `signoff run` on each configuration in signoff/, the rule script on stage1, then the project's own tests |
 | `make plots` | reruns ac, dac and whole at tt_3v3_27c and redraws the datasheet's curves (installs matplotlib with pip if it is missing) |
 | `make layout-png` | redraws doc/stage1_layout.png with KLayout |
+| `make flow` | places and routes the calibration logic with the stock OpenROAD flow and prints its violations and slack |
+| `make model-params` | runs the model bench at the three corners and rewrites model/tatfda_model_params.svh from it |
+| `make record-step` | settles the model over step amplitudes at each corner, with the parameters of the last `make model-params` |
 
 `.ci/run` installs what is missing, calls `make check` and prints `signoff/pending`.
 
@@ -105,7 +108,8 @@ or not built yet is listed in `signoff/pending`.
 | xschem | netlists of the leaf cells |
 | Magic 8.3 | the layout of stage1, from the kit's device generators |
 | KLayout (the klayout module of `$PYTHON_EXE`) | the rule script and the layout's picture |
-| Icarus Verilog 13 | the calibration logic, in d_cosim and in the trim search bench |
+| Icarus Verilog 13 | the calibration logic, in d_cosim and in its testbenches, and the real-number model |
+| Yosys, OpenROAD and the OpenROAD flow scripts (`$FLOW_HOME`) | the logic's synthesis, place and route, and timing at the slow and fast corners |
 | Python 3 | the schematic generators and the measure tests; matplotlib for `make plots` only |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 
@@ -130,7 +134,9 @@ or not built yet is listed in `signoff/pending`.
 | layout | the Magic script of stage1, the rule script and the picture script |
 | netlist | tatfda_amplifier.spice and tatfda_analog.spice, the SPICE above the leaves |
 | rtl | tatfda_cal.sv |
-| bench | ngspice decks, the logic harness and the trim search bench |
+| model | the real-number model, its per-corner table and the table's generator |
+| flow | the logic's configuration, constraints and run script for the stock OpenROAD flow |
+| bench | ngspice decks, the logic harness, the model bench, the logic's testbenches |
 | signoff | configuration, locked limits, pending list |
 | doc | datasheet, design review, design failures, crossings, benchmarks |
-| tests | cases, the measure tests, the rule script's tests and the planted faults |
+| tests | cases, the measure, model and rule script tests, and the planted faults |
