@@ -169,7 +169,10 @@ def fit_summing_node(rows, amplifier, c_f, top):
                    for f, gain in band) / len(band)
 
     best, value = minimise(error, [math.log(0.5e-12)], 0.5)
-    return math.exp(best[0]), math.sqrt(value)
+    c_in = math.exp(best[0])
+    if not 1e-14 < c_in < 1e-11:
+        raise BenchError(f"the summing node's capacitance fits at {c_in:.3g} F, outside 10 fF to 10 pF")
+    return c_in, math.sqrt(value)
 
 
 # settling

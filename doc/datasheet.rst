@@ -399,6 +399,39 @@ bench prints both settling times to 0.1 % and settle_error_pct.
      - 0.9564
      - 0.7136
 
+Calibration logic
+-----------------
+
+rtl/tatfda_cal.sv is one clock domain at 4 MHz with an asynchronous, active-low rst_n behind a two-stage
+reset synchroniser, and bias_ok behind a two-stage synchroniser. Every output comes straight from a
+flip-flop, because the outputs drive analog switches and the comparator clock through level
+shifters. The flow folder places and routes it with the kit's stock OpenROAD flow (``make flow``),
+which repairs setup and hold at the slow and fast corners. Each corner is then timed alone on the
+routed layout with its own extraction (RC scaled by 1.11 at the slow and 0.89 at the fast corner,
+an approximation of the kit's spread) and 5 % early and late derates on cells and nets.
+
+.. list-table:: Timing budgets of the logic's ports
+   :header-rows: 1
+
+   * - Port
+     - Budget
+     - Reason
+   * - clk
+     - 250 ns, uncertainty 0.2 ns setup and 0.05 ns hold
+     - 4 MHz calibration clock
+   * - dout
+     - arrives 2 to 25 ns after the clock edge
+     - comp_clk leaves within 10 ns, then 5 ns in the level shifter and 10 ns in the comparator and
+       its latch
+   * - rst_n, bias_ok
+     - 10 ns to the first synchroniser stage, no hold or removal check
+     - asynchronous, synchronised by two flip-flops
+   * - trim, cal, s_rst, shift, comp_clk, cal_done
+     - settled within 10 ns of the clock edge, 20 fF each
+     - level shifters to avdd, which sample nothing
+
+FLOWFIGURES
+
 Layout
 ------
 
