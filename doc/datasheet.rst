@@ -7,6 +7,17 @@ output, and calibrates its own input offset once after reset. Every figure below
 with the kit's corner models, on the first stage extracted from its layout (capacitance only) and the
 schematics of every other block, unless it says otherwise.
 
+::
+
+   inp, inn --R_in--s_in--+--[tatfda_amplifier]--+--> outp, outn (2 pF each, to the ADC)
+                          |                      +--> tatfda_comparator --> dout --+
+                 vcm--s_cm+--s_fb--R_f || C_f----+                                 |
+                                                                                    v
+   clk, rst_n --> tatfda_cal --> level shifters --> s_in, s_fb, s_cm, s_rst, trim[5:0], shift,
+                                                    comparator clock
+   tatfda_amplifier: tatfda_bias -> tatfda_stage1 (cmfb, trim dac) -> tatfda_stage2 (Cc, triode R_z)
+
+
 Operation
 ---------
 
@@ -107,9 +118,15 @@ Ports
      -
      - 3.0 to 3.6 V analog, 1.08 to 1.32 V logic, ground
 
-rst_n must not be released before vcm is valid. Calibration runs once, and with vcm low the input pair
-is off and the DAC current is a fraction of its value, so the code found would be wrong and would be
-held until the next reset.
+Conditions of use
+-----------------
+
+- avdd 3.0 to 3.6 V, dvdd 1.08 to 1.32 V, −20 to 85 °C.
+- vcm at 1.5 V, the input common mode at 1.5 V, and at most 2 pF on each output.
+- clk at 4 MHz whenever calibration runs.
+- rst_n must be released only once avdd, dvdd and vcm are all within range. Calibration runs once,
+  and with vcm low the input pair is off and the DAC current is a fraction of its value, so the code
+  found would be wrong and would be held until the next reset.
 
 Characteristics
 ---------------
@@ -460,9 +477,15 @@ Notes
 Curves
 ------
 
-The curves are drawn by doc/plots.py from the runs at tt_3v3_27c that ``make plots`` makes, with the
-extracted first stage.
+The curves are drawn by doc/plots.py from the runs that ``make plots`` makes with the extracted first
+stage: the ac bench at the three corners, and the model, dac and whole benches at tt_3v3_27c. The step
+is the model bench's 1 V step on the transistors and on the model, with each output's distance from
+its own final value below. The nulling resistor is the ac bench's R_z beside 1/gm2 of the output
+device at each corner. The model's settling over step amplitude and its trim search over the whole
+span are in the records on the model.
 
 .. image:: open_loop.png
-.. image:: whole.png
+.. image:: step.png
 .. image:: dac.png
+.. image:: nulling_resistor.png
+.. image:: whole.png
