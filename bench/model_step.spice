@@ -32,6 +32,10 @@ bbb5 b5b 0 v=v(avdd)*(1-v(code5))
 .include bench/op_measure.spice
 
 .control
+* gmin and source stepping always fail on this loop, so each operating point goes straight to the
+* transient that ngspice falls back to, with its default settings
+optran 0 0 0 100n 10u 0
+
 * codes 0 and 63, whose outputs differ by 2 x 126 V_u
 alter vcode5 dc = 0
 op

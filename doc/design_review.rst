@@ -146,3 +146,31 @@ failing case, the fix, and the test or run that covers it.
      - Each measure has tests on known networks, a reversed input and a missing input; ``make plots``
        installs matplotlib with pip, or stops with a message naming it.
      - ``make test-measure``.
+
+Planted faults
+--------------
+
+Each planted fault is a slip that a designer could make, applied by signoff to a copy of the
+project, and must turn the named row from met to failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - tests/faults/trimdac_msb_swapped.patch
+     - The trim DAC's bit-5 switches land on the wrong summing nodes, so the DAC folds at mid-code.
+     - Row ``dac_span`` (dac bench)
+   * - tests/faults/feedback_cap_on_input.patch
+     - The p side's C_f is drawn across R_in instead of R_f. It moves the model's fitted summing-node
+       capacitance (0.82 to 0.30 pF at tt_3v3_27c) and its settling time.
+     - Row ``model_agreement`` (model bench), 22.4 % at tt_3v3_27c
+   * - tests/faults/stage1_drain_short.patch
+     - The drains of the inn units of the drawn input pair also get vias onto the inp units' drain
+       bus, which shorts the two drains.
+     - LVS of signoff/tatfda_stage1.toml
+   * - tests/faults/cal_bit_polarity.patch
+     - The search keeps a bit when the comparator reads the integrated output as positive.
+     - Row ``logic_bench`` (logic bench)
