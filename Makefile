@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: plots all netlist rtl layout layout-png rules whole check signoff test test-generated test-search test-measure test-rules \
-  test-model model-params record-step flow clean
+  test-model model-params record-step record-search logic flow clean
 all: netlist rtl layout whole
 
 netlist: $(NETLISTS)
@@ -66,11 +66,12 @@ test-generated:
 	  else failed=$$((failed+1)); echo "xschem/$$cell.sch differs from $$script"; fi; \
 	done; echo $$passed > build/test/generated.passed; echo $$failed > build/test/generated.failed
 
-# trim search against the short comparator model; misses listed in tests/cases/search_misses.txt
-# are reported and do not fail
+# trim search around the real-number model at tt_3v3_27c, typed cases and a coarse sweep; misses
+# listed in tests/cases/search_misses.txt are reported and do not fail
 test-search: rtl
 	@mkdir -p build/test
-	iverilog -g2012 -o build/test/search.vvp rtl/tatfda_cal.sv bench/tatfda_cal_search_tb.sv
+	iverilog -g2012 -s tatfda_cal_search_tb -I model -o build/test/search.vvp \
+	  rtl/tatfda_cal.sv model/tatfda_model.sv bench/tatfda_cal_search_tb.sv
 	vvp -n build/test/search.vvp +cases=tests/cases/r1_search.txt > build/test/search.log
 	@grep -q '^search: [0-9]* passed, [0-9]* failed' build/test/search.log || { echo "search bench gave no result"; exit 1; }
 	@grep '^miss:' build/test/search.log | sed 's/^miss: //' > build/test/search.misses || true
@@ -106,6 +107,22 @@ model-params: netlist rtl layout
 record-step:
 	@mkdir -p build/record
 	python3 bench/record_step.py build/run/model_params/spec/model build/record/step | tee build/record/step.md
+
+# the search record: steps of V_u/8 at each corner table, about 21 CPU minutes each
+record-search: rtl
+	@mkdir -p build/record
+	@for corner in tt_3v3_27c ss_3v0_m20c ff_3v6_85c; do \
+	  iverilog -g2012 -s tatfda_cal_search_tb -P"tatfda_cal_search_tb.CORNER=\"$$corner\"" -I model \
+	    -o build/record/search_$$corner.vvp rtl/tatfda_cal.sv model/tatfda_model.sv \
+	    bench/tatfda_cal_search_tb.sv || exit 1; \
+	  vvp -n build/record/search_$$corner.vvp +cases=tests/cases/r1_search.txt +full \
+	    > build/record/search_$$corner.log || exit 1; \
+	  grep -E '^(sweep|search|miss):' build/record/search_$$corner.log; \
+	done
+
+# the logic's bench around the model and its reset test
+logic: rtl
+	bash bench/logic.sh
 
 # the logic through the kit's stock OpenROAD flow
 flow:

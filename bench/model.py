@@ -287,8 +287,8 @@ def main():
 
     # the model on the same step
     vvp = os.path.join(folder, "model_step.vvp")
-    run(["iverilog", "-g2012", "-Wall", "-I", folder, "-I", f"{ROOT}/model", "-o", vvp,
-         f"{ROOT}/rtl/tatfda_cal.sv", f"{ROOT}/model/tatfda_model.sv",
+    run(["iverilog", "-g2012", "-Wall", "-s", "tatfda_model_step_tb", "-I", folder,
+         "-I", f"{ROOT}/model", "-o", vvp, f"{ROOT}/rtl/tatfda_cal.sv", f"{ROOT}/model/tatfda_model.sv",
          f"{ROOT}/bench/tatfda_model_step_tb.sv"], "iverilog.log", folder)
     run(["vvp", "-n", vvp, "+waves=model_waves.txt"], "vvp.log", folder)
 

@@ -22,11 +22,13 @@ failing case, the fix, and the test or run that covers it.
      - serious
      - One more unit cell shifts every trial by −V_u while cal is high and is parked on avdd after
        calibration, so the residual lies in [−V_u, +V_u).
-     - The trim search bench (``make test-search``) sweeps the offset over ±8.7 mV in steps of V_u/8
-       with comparator offsets of 0 and ±15 mV, against a short model of the comparator decision
-       (the real-number model is not built yet). The case −0.131 mV is in tests/cases. On
-       transistors, row ``offset_r1`` (the whole bench at tt with the inp device's threshold lowered
-       by 1.26 mV) and row ``offset`` over 10 samples at every corner.
+     - The trim search around the real-number model (``make record-search``) sweeps the offset over
+       ±9 mV in steps of V_u/8 with comparator offsets of 0 and ±15 mV at each corner's table, with
+       no miss (the records on the model). ``make test-search`` runs a coarser sweep and the typed
+       cases, among them −0.131 mV, in CI. The logic bench checks each kept bit against the model's
+       own decision (row ``logic_bench``). On transistors, row ``offset_r1`` (the whole bench at tt
+       with the inp device's threshold lowered by 1.26 mV) and row ``offset`` over 10 samples at
+       every corner.
    * - R2
      - A steering DAC sinks 63·I_u whatever the code, and the CMFB's linear range limits it to about
        400 µS, so the first plan put the outputs 33 mV above vcm.

@@ -53,3 +53,56 @@ linearly. From about 1 V the first stage slews, and the time grows with the ampl
      - 128.1
      - 185.5
      - 85.6
+
+Trim search over the span
+-------------------------
+
+``make record-search`` runs the calibration logic, rtl/tatfda_cal.sv, around the model's core with
+each corner's parameter table, one calibration after another. The amplifier's offset is swept from
+−9 to +9 mV in steps of V_u/8 with comparator offsets of 0 and ±15 mV, after the typed cases of
+tests/cases/r1_search.txt. The model's time step is 0.25 ns, which holds while cal keeps the loop
+open; 13 cases near the decision thresholds gave the same codes at 0.01 ns. Within the span
+(|V_os| ≤ 63·V_u) the residual V_os + (2c − 63)·V_u must lie in [−V_u, +V_u) without comparator
+offset, and within ±(V_u + 15 mV/G) with it, where G = ω_u·1 µs is the integrating gain. Beyond the
+span the search must end at code 0 or 63. No case missed at any corner.
+
+.. list-table:: Trim search on the model, make record-search on the working tree of commit 94b0b4d
+   :header-rows: 1
+
+   * - Corner table
+     - V_u (mV)
+     - G
+     - Calibrations
+     - Misses
+     - Worst residual, comparator 0 mV
+     - Worst residual, comparator ±15 mV (bound)
+     - CPU
+   * - tt_3v3_27c
+     - 0.1332
+     - 185.3
+     - 3253
+     - 0
+     - 0.1284 mV
+     - 0.2116 mV (0.2141)
+     - 1291 s
+   * - ss_3v0_m20c
+     - 0.1352
+     - 152.0
+     - 3202
+     - 0
+     - 0.1276 mV
+     - 0.2290 mV (0.2339)
+     - 1240 s
+   * - ff_3v6_85c
+     - 0.1337
+     - 226.2
+     - 3241
+     - 0
+     - 0.1258 mV
+     - 0.1926 mV (0.2000)
+     - 1263 s
+
+The model's comparator reads an exact tie (outp − outn + its offset = 0) as negative, so an offset
+exactly on a decision threshold ends at +V_u, just outside the interval. The sweep's grid does not
+land on a threshold. ``make test-search`` in CI runs the typed cases and a coarser sweep at
+tt_3v3_27c, in steps of 1.25·V_u without comparator offset and 2.5·V_u with it.

@@ -122,8 +122,9 @@ fails("missing file", model.columns, os.path.join(folder, "absent.txt"), 4, says
 
 # the model's top in icarus: calibration with a known offset, then a step
 vvp = os.path.join(folder, "top.vvp")
-compiled = subprocess.run(["iverilog", "-g2012", "-I", "model", "-o", vvp, "rtl/tatfda_cal.sv",
-                           "model/tatfda_model.sv", "tests/model/tatfda_model_top_tb.sv"],
+compiled = subprocess.run(["iverilog", "-g2012", "-s", "tatfda_model_top_tb", "-I", "model", "-o", vvp,
+                           "rtl/tatfda_cal.sv", "model/tatfda_model.sv",
+                           "tests/model/tatfda_model_top_tb.sv"],
                           capture_output=True, text=True)
 check("model top compiles", compiled.returncode == 0, compiled.stderr.strip())
 if compiled.returncode == 0:
