@@ -3,9 +3,9 @@ tatfda datasheet
 
 tatfda drives both inputs of a 12-bit, 1 MS/s SAR ADC from a differential signal at a gain of −1.
 It runs from a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply, drives 2 pF on each
-output, and calibrates its own input offset once after reset. Every figure below comes from ngspice
-with the kit's corner models, on the first stage extracted from its layout (capacitance only) and the
-schematics of every other block, unless it says otherwise.
+output, and calibrates its own input offset once after reset. Every circuit figure below comes from
+ngspice with the kit's corner models, on the first stage extracted from its layout (capacitance only)
+and the schematics of every other block ("extracted stage1"), unless it says otherwise.
 
 ::
 
@@ -131,7 +131,7 @@ Conditions of use
 Characteristics
 ---------------
 
-.. list-table:: Characteristics, extracted stage1 and schematic other blocks, from the CI run of commit 9513ba2 on 2026-12-25
+.. list-table:: Characteristics, from the CI run of commit 0789cdc on 2026-12-25
    :header-rows: 1
 
    * - Figure
@@ -139,109 +139,162 @@ Characteristics
      - tt_3v3_27c
      - ss_3v0_m20c
      - ff_3v6_85c
+     - Source
      - Bench
    * - DC gain
      - ≥ 75 dB
      - 102.17
      - 102.33
      - 100.30
+     - extracted stage1
      - ac
    * - Unity-gain frequency
      - ≥ 20 MHz
      - 32.71
      - 28.75
      - 37.70
+     - extracted stage1
      - ac
    * - Phase margin, gain 1
      - ≥ 55°
      - 105.8
      - 109.0
      - 102.3
+     - extracted stage1
      - loop
    * - Common-mode loop margin (worse of rest and ±0.75 V)
      - ≥ 45°
      - 81.7
      - 83.4
      - 79.4
+     - extracted stage1
      - loop
    * - V-to-I loop margin
      - ≥ 45°
      - 69.8
      - 71.1
      - 68.1
+     - extracted stage1
      - loop
    * - Input noise at 100 kHz, amplifier
      - ≤ 18 nV/√Hz
      - 11.14
      - 10.59
      - 11.84
+     - extracted stage1, .noise
      - noise
    * - Input noise at 100 kHz, at the pins
      - reported
      - 34.49
      - 33.01
      - 36.27
+     - extracted stage1, .noise
      - noise
    * - Supply power
      - ≤ 4 mW at tt
      - 3.674
      -
      -
+     - extracted stage1
      - power
-   * - Start-up, 1 µs ramp
+   * - Start-up, 1 µs ramp (100 µs ramp: 0)
      - ≤ 5 µs
      - 0.96
      - 1.36
      - 0.67
+     - extracted stage1
      - startup
    * - Input offset after trim, 10 samples each
      - ≤ 0.5 mV
      - 0.124 worst
      - 0.144 worst
      - 0.130 worst
+     - extracted stage1
      - whole
    * - Calibration time from rst_n
      - ≤ 16 µs
      - 12.63
      - 12.63
      - 12.63
+     - extracted stage1
      - whole
    * - Settling of a 1 V step to 0.1 %
      - ≤ 500 ns
      - 66.0
      - 100.6
      - 64.0
+     - extracted stage1
      - whole
    * - Output common mode from vcm, 10 samples each
      - reported
      - −20.7 to +55.8 mV
      - −30.1 to +46.9 mV
      - −10.4 to +64.4 mV
+     - extracted stage1
      - whole
    * - Trim DAC span, each direction, 10 samples each
      - ≥ 8 mV
      - 8.107 least
      - 8.200 least
      - 8.170 least
+     - extracted stage1
      - dac
    * - Largest trim DAC step, 10 samples each
      - ≤ 0.3 mV
      - 0.2892 worst
      - 0.2961 worst
      - 0.2868 worst
+     - extracted stage1
      - dac
    * - PSRR at 100 kHz, 10 samples at tt
      - ≥ 50 dB (stretch)
      - 85.4 worst
      -
      -
+     - extracted stage1
      - psrr
    * - Output swing at 3.0 V
      - ≥ 3 Vpp (stretch)
      - 3.684
      - 3.489
      - 3.641
+     - extracted stage1
      - swing
+   * - Settling of the 1 V step, model against transistors
+     - ≤ 15 %
+     - 1.78
+     - 1.46
+     - 1.19
+     - model and extracted stage1
+     - model
+   * - Failed checks of the logic bench
+     - 0
+     - 0
+     -
+     -
+     - RTL and model
+     - logic
+   * - Unknown output bits after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL
+     - logic
+   * - Routing violations of the logic
+     - 0
+     - 0
+     -
+     -
+     - routed logic
+     - flow
+   * - Worst setup or hold slack of the logic, 5 % derate
+     - ≥ 0 ns
+     - 0.378 slow, 0.128 fast
+     -
+     -
+     - routed logic
+     - flow
 
 Offset before trim ranged from 0.28 to 1.46 mV over the 30 samples of the whole bench, and the
 closed-loop output offset was at most 0.29 mV. The output common mode is the figure that the
@@ -342,7 +395,7 @@ model's closed-loop response matches the transistors' from 1 MHz to the crossove
 with 100 Ω sources and a 1 ns edge, is run on the model in Icarus and on the transistors, and the
 bench prints both settling times to 0.1 % and settle_error_pct.
 
-.. list-table:: Model parameters, written by ``make model-params`` from the model bench at each corner
+.. list-table:: Model parameters, written by ``make model-params`` run on commit 94b0b4d; the model bench in the CI run of commit 0789cdc gave the same settling figures
    :header-rows: 1
 
    * - Parameter
@@ -447,7 +500,24 @@ an approximation of the kit's spread) and 5 % early and late derates on cells an
      - settled within 10 ns of the clock edge, 20 fF each
      - level shifters to avdd, which sample nothing
 
-FLOWFIGURES
+The logic's bench (bench/tatfda_cal_tb.sv, 36 cases in tests/cases) drives the RTL around the
+model's core: calibration from reset over the span, near each decision threshold and beyond the span,
+comparator offsets of ±15 mV, rst_n asserted at eight points of a calibration, bias_ok arriving 12
+and 30 µs late, and the comparator held at either level. It checks each kept bit against the model's
+own decision, the residual, the number and spacing of the strobes, cal_done rising once with cal,
+shift and s_rst low, and the calibration time (14.24 µs from rst_n with bias_ok 2 µs after it). The
+reset test (bench/tatfda_cal_reset_tb.sv) starts every register unknown, drives the inputs from
+unknown, and counts unknown output bits at every clock edge and output change from two clocks after
+rst_n falls, through a whole calibration. With rst_n low from time zero, as the d_cosim harness of
+the whole bench gives it, Icarus sees no falling edge, so the outputs stay unknown until the first
+rising clock edge (125 ns), which clears the reset synchroniser and resets every flip-flop.
+
+In the CI run of commit 0789cdc, synthesis gave 125 cells (2043 µm²), and the routed logic takes
+2279 µm² of standard cells at 35 % utilisation in a die 117.5 µm square. The router reported no
+violation. The worst setup slack is 8.88 ns at the slow corner and 9.42 ns at the fast one, set by
+the output budget, and the worst hold slack is 0.378 and 0.128 ns, which are the rows' figures.
+The router skips the LEF58 enclosure rules of the contacts and vias (warning DRT-0349), and neither
+KLayout DRC nor LVS was run on the logic's GDS, because the flow's own LVS fails as installed.
 
 Layout
 ------

@@ -25,7 +25,9 @@ mode to vcm, and a StrongARM comparator reads the open-loop amplifier during cal
 
 Figures are from ngspice with the kit's corner models. The first stage is simulated from its layout,
 extracted by Magic (capacitance only, through `signoff extract`); every other block is its schematic.
-signoff's table calls every row "met on the schematic", because the other blocks are schematics.
+signoff's table calls every row "met on the schematic", because the other blocks are schematics. The
+model's rows compare the real-number model in Icarus with those transistors, the logic's rows come
+from Icarus on the RTL and the model, and the flow's from the routed logic.
 
 | Figure | Limit | tt_3v3_27c | ss_3v0_m20c | ff_3v6_85c | Bench |
 |---|---|---|---|---|---|
@@ -57,6 +59,12 @@ signoff's table calls every row "met on the schematic", because the other blocks
 | PSRR at 100 kHz, 10 samples at tt | ≥ 50 dB (stretch) | 85.4 worst |  |  | psrr |
 | Output swing at 3.0 V | ≥ 3 Vpp (stretch) | 3.684 | 3.489 | 3.641 | swing |
 | Start-up with the pins at 0 V until the amplifier is up | ≤ 5 µs (project row) | 0 | 0 | 0 | startup_late |
+| Settling of the 1 V step, model against transistors | ≤ 15 % | 1.78 | 1.46 | 1.19 | model |
+| Settling of the 1 V step, model and transistors | reported | 70.2 and 68.9 ns | 101.0 and 102.5 ns | 61.7 and 62.4 ns | model |
+| Failed checks of the logic's bench around the model | 0 | 0 |  |  | logic |
+| Unknown output bits after reset in Icarus | 0 | 0 |  |  | logic |
+| Routing violations of the logic | 0 | 0 |  |  | flow |
+| Worst setup or hold slack of the logic, slow and fast corners, 5 % derate | ≥ 0 ns | 0.378 slow, 0.128 fast |  |  | flow |
 
 The nominal step settles in 64 to 101 ns. settle_ns reads the output against −1 times the change at
 the pins, so a sample whose feedback resistors leave more than 0.1 % of gain error prints the end of
@@ -71,11 +79,19 @@ its gain-bandwidth into o1, biased with 10 µA a branch and loaded as by the sec
 27.5 MHz at tt_3v3_27c, 26.8 MHz at ss_3v0_m20c and 27.2 MHz at ff_3v6_85c (at least 22 MHz). The
 layout measures 71 µm by 204 µm (14,699 µm²); doc/stage1_layout.png shows it.
 
-All figures are from the CI run of commit 9513ba2 on 2026-12-25 (`HOME=$(mktemp -d) CI=true bash
-.ci/run` on a fresh clone, which runs `signoff run` on each configuration in `make check`). The
-crossings of the specification's ranges are in doc/crossings.rst. The full table of every row at
-every corner is written by each signoff run to `build/signoff/tatfda/spec/table.md`. What is not met
-or not built yet is listed in `signoff/pending`.
+The model bench runs the same 1 V step on the model and on the transistors, from 100 Ω sources with a
+1 ns edge, at trim code 32 and without the logic, so its transistor figure is close to but not the
+whole bench's settle_final_ns. Each configuration ends in SIGNOFF PASS, and the four planted faults
+are caught: the logic's polarity slip gives 340 failed checks, the misplaced C_f 16 to 29.5 % of
+model disagreement, the swapped DAC bit a span of −0.13 mV, and the drain short an LVS mismatch.
+
+All figures are from the CI run of commit 0789cdc on 2026-12-25 (`HOME=$(mktemp -d) CI=true bash
+.ci/run` on a fresh clone, which runs `signoff run` on each configuration in `make check`, 30 min
+47 s on 8 cores). The crossings of the specification's ranges are in doc/crossings.rst, and the
+records on the model (trim search over the span, settling over amplitude) in doc/records.rst. The
+full table of every row at every corner is written by each signoff run to
+`build/signoff/tatfda/spec/table.md`. signoff/pending lists what is not met or not built, and holds no
+row now.
 
 ## Use
 
@@ -85,17 +101,19 @@ or not built yet is listed in `signoff/pending`.
 | `make layout` | runs layout/tatfda_stage1.tcl in Magic, which writes build/layout/tatfda_stage1.gds |
 | `make rules` | measures LU.b and the wide-metal spacing on that GDS with layout/rules.py |
 | `make check` | runs `signoff run` on each configuration in signoff/, the rule script on stage1, then the project's own tests |
-| `make plots` | reruns ac, dac and whole at tt_3v3_27c and redraws the datasheet's curves (installs matplotlib with pip if it is missing) |
+| `make plots` | reruns ac at the three corners and model, dac and whole at tt_3v3_27c, and redraws the datasheet's curves (installs matplotlib with pip if it is missing) |
 | `make layout-png` | redraws doc/stage1_layout.png with KLayout |
 | `make flow` | places and routes the calibration logic with the stock OpenROAD flow and prints its violations and slack |
 | `make model-params` | runs the model bench at the three corners and rewrites model/tatfda_model_params.svh from it |
 | `make record-step` | settles the model over step amplitudes at each corner, with the parameters of the last `make model-params` |
+| `make record-search` | runs the trim search around the model over ±9 mV in steps of V_u/8 at each corner's table (about 21 CPU minutes each) |
+| `make logic` | runs the logic's bench around the model and its reset test |
 
 `.ci/run` installs what is missing, calls `make check` and prints `signoff/pending`.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/tatfda.toml | models | every locked row and the project's own rows, with stage1 extracted from its layout and the other blocks as schematics, and the planted trim DAC fault |
+| signoff/tatfda.toml | models | every locked row and the project's own rows, with stage1 extracted from its layout and the other blocks as schematics, the model, logic and flow commands, and the planted trim DAC, feedback capacitor and logic faults |
 | signoff/tatfda_r1.toml | models | the known-offset case (+1.26 mV on the inp device), on the schematics, because the extracted stage1 splits that device into fingers under other names |
 | signoff/tatfda_stage1.toml | analog | DRC and LVS of stage1, its gain-bandwidth into o1 on the extracted netlist, and the planted layout fault |
 
