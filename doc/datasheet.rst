@@ -345,10 +345,12 @@ on the output pole.
 Real-number model
 -----------------
 
-model/tatfda_model.sv holds the driver for a chip's simulations. It has been run in Icarus only. ``tatfda_model``
-has the IP's pins and contains the calibration logic rtl/tatfda_cal.sv around ``tatfda_model_core``,
-the amplifier closed by its feedback network together with the trim DAC, the calibration switches and
-the comparator. The parameter CORNER picks one of the three columns of the table below.
+model/tatfda_model.sv holds the driver for a chip's simulations. It runs in Icarus and in Verilator
+5 (``--binary --timing``), where ``make test-model`` checks that its top calibrates and steps alike.
+``tatfda_model`` has the IP's pins and contains the calibration logic rtl/tatfda_cal.sv around
+``tatfda_model_core``, the amplifier closed by its feedback network together with the trim DAC, the
+calibration switches and the comparator. The parameter CORNER picks one of the three columns of the
+table below.
 
 .. list-table:: Ports of tatfda_model
    :header-rows: 1

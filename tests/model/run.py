@@ -135,6 +135,19 @@ if compiled.returncode == 0:
         check("model top calibrates and steps", summary.group(2) == "0", ran.stdout.strip())
         check("model top finds code 28 for +1 mV", summary.group(1) == "28", summary.group(0))
 
+# the same top in verilator, which zero-extends the shorter corner names in the table's compares
+verilated = os.path.join(folder, "verilator")
+built = subprocess.run(["verilator", "--binary", "--timing", "-Wno-WIDTHEXPAND", "-j", "1", "-I" + "model",
+                        "--top-module", "tatfda_model_top_tb", "--Mdir", verilated, "-o", "top",
+                        "rtl/tatfda_cal.sv", "model/tatfda_model.sv", "tests/model/tatfda_model_top_tb.sv"],
+                       capture_output=True, text=True)
+check("model top builds in verilator", built.returncode == 0, built.stderr.strip()[-2000:])
+if built.returncode == 0:
+    ran = subprocess.run([os.path.join(verilated, "top")], capture_output=True, text=True)
+    check("model top gives the same code and residual in verilator",
+          ran.returncode == 0 and "model top: code 28, residual 0.0679 mV, 0 failures" in ran.stdout,
+          ran.stdout.strip())
+
 print(f"model tests: {results['passed']} passed, {results['failed']} failed")
 with open(os.path.join(folder, "..", "model.passed"), "w") as handle:
     handle.write(f"{results['passed']}\n")

@@ -109,7 +109,7 @@ row now.
 | `make record-search` | runs the trim search around the model over ±9 mV in steps of V_u/8 at each corner's table (about 21 CPU minutes each) |
 | `make logic` | runs the logic's bench around the model and its reset test |
 
-`.ci/run` installs what is missing, calls `make check` and prints `signoff/pending`.
+`.ci/run` installs what is missing, calls `make -j4 check` and prints `signoff/pending`.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
@@ -127,6 +127,7 @@ row now.
 | Magic 8.3 | the layout of stage1, from the kit's device generators |
 | KLayout (the klayout module of `$PYTHON_EXE`) | the rule script and the layout's picture |
 | Icarus Verilog 13 | the calibration logic, in d_cosim and in its testbenches, and the real-number model |
+| Verilator 5 | the real-number model's top, built with `--binary --timing` in `make test-model` |
 | Yosys, OpenROAD and the OpenROAD flow scripts (`$FLOW_HOME`) | the logic's synthesis, place and route, and timing at the slow and fast corners |
 | Python 3 | the schematic generators and the measure tests; matplotlib for `make plots` only |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
