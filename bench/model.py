@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the real-number model's parameters from transistor runs at one corner, then the
-same 1 V step on the model in Icarus and on the transistors, compared on settling to 0.1 %."""
+"""Model bench: the real-number model fitted to the transistors at one corner, and compared on a step."""
 
 import cmath
 import math

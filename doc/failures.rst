@@ -147,5 +147,12 @@ the feedback factor is not flat, and the closed loop on the transistors has two 
 where the divider gave one at 13 MHz. A 4 V step also takes the tail node out of saturation, so it
 read 21.6 V/µs where a 2 V step reads 29.7 V/µs. The model now has R_in, R_f ∥ C_f and C_in at each
 summing node, C_in is fitted to the closed-loop response of the transistors, and the slew rate comes
-from a 2 V step. The three corners then agreed within 1.2 to 1.8 % (model bench, runs of this
-session with the extracted stage1).
+from a 2 V step. The three corners then agreed within 1.19 to 1.78 % (model bench in the CI run of
+commit 0789cdc, with the extracted stage1).
+
+Flow that stopped under make -j
+-------------------------------
+Once CI ran ``make -j4 check``, the jobserver in MAKEFLAGS reached the stock flow's make through
+signoff, and the flow stopped at once with no rule for 2_1_floorplan.sdc, because its targets race
+when run in parallel. flow/run.sh now clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the
+flow, which then routes alike under ``make -j4 flow``.

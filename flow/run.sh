@@ -6,6 +6,9 @@ cd "$root"
 
 fail() { echo "flow: $*" >&2; exit 1; }
 
+# the stock flow's makefile races under -j, so a caller's make -j must not hand it a jobserver
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold ORFS"
 for tool in make yosys openroad klayout; do
   command -v "$tool" > /dev/null || fail "$tool is not on the PATH"

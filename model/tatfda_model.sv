@@ -1,7 +1,6 @@
 `timescale 1ns/1ps
 
-// real-number model of the driver: the amplifier closed by its feedback network, the trim DAC,
-// the calibration switches and the comparator; parameters per corner from the model bench
+// amplifier with its feedback network, trim dac, calibration switches and comparator
 module tatfda_model_core #(
   parameter CORNER = "tt_3v3_27c",
   `include "tatfda_model_params.svh"
