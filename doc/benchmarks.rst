@@ -75,19 +75,19 @@ layout, and the runs shared the machine's 8 cores with each other.
      - 3, in signoff/tatfda_stage1.toml
    * - model (open loop and closed loop)
      - tt_3v3_27c
-     - 8 and 39
+     - 8 and 47
      - 3, and 3 for the planted feedback fault
    * - model (open loop and closed loop)
      - ss_3v0_m20c
-     - 11 and 46
+     - 11 and 50
      - (of the 3)
    * - logic (Icarus, wall time)
      - one run
-     - 24
+     - 27
      - 1, and 1 for the planted logic fault
    * - flow (OpenROAD, wall time)
      - one run
-     - 61
+     - 65
      - 1
 
 The 98 runs of signoff/tatfda.toml's spec check took 162 CPU minutes together. The dac bench now
@@ -96,14 +96,18 @@ flips at a time, where it counted them in a 27 µs transient. That took 117 s at
 schematic stage1, and the sweep takes 61 s on the extracted one, whose extra nodes slow every bench:
 the whole bench went from 115 s to 145 s. The budget of 30 s for a dac run is not met.
 
-The model, logic and flow rows are from the CI run of commit 0789cdc, whose other benches took the
-times above to within 6 s (loop 127 s, whole at ss_3v0_m20c 194 s). The model bench's closed-loop run finds its operating points by
-transient at once, because gmin and source stepping always fail on this loop, which took it from 87 s
-to 41 s at tt_3v3_27c. The plan's budget of 60 s a model run is met.
+The model, logic and flow rows are from the CI run of commit 69deac8. The other rows are from the
+run of commit 9513ba2; in the run of commit 69deac8, where the tests ran beside them, they took up
+to 15 % longer (loop 141 s at tt_3v3_27c, whole 211 s at ss_3v0_m20c). The model bench's closed-loop
+run finds its operating points by transient at once, because gmin and source stepping always fail on
+this loop, which took that run from 87 s to 41 s at tt_3v3_27c when its deck was run alone. A model
+run then takes 55 to 61 s against the plan's budget of 60 s.
 
-``HOME=$(mktemp -d) CI=true bash .ci/run`` on a fresh clone, which runs ``make check``, took 30 min
-47 s of wall time on this machine's 8 cores for commit 0789cdc, against the aim of 30 minutes, and
-28 min 23 s (173 min of user time) for commit 9513ba2 before the model, logic and flow benches.
+``HOME=$(mktemp -d) CI=true bash .ci/run`` on a fresh clone took 28 min 32 s of wall time on this
+machine's 8 cores for commit 69deac8, which runs ``make -j4 check`` so that the tests and the rule
+script run beside signoff, against the aim of 30 minutes. With ``make check`` and the tests after
+signoff, commit 0789cdc took 30 min 47 s, and commit 9513ba2, before the model, logic and flow
+benches, 28 min 23 s (173 min of user time).
 The run of the commit before, whose dac, psrr and every other bench shunted each node through 1 TΩ,
 took 33 min 57 s, because that option made the loop bench's operating points slower (586 s at
 tt_3v3_27c). On 2 cores the same work would take about 90 minutes.

@@ -131,7 +131,7 @@ Conditions of use
 Characteristics
 ---------------
 
-.. list-table:: Characteristics, from the CI run of commit 0789cdc on 2026-12-25
+.. list-table:: Characteristics, from the CI run of commit 69deac8 on 2026-12-25
    :header-rows: 1
 
    * - Figure
@@ -397,7 +397,7 @@ model's closed-loop response matches the transistors' from 1 MHz to the crossove
 with 100 Ω sources and a 1 ns edge, is run on the model in Icarus and on the transistors, and the
 bench prints both settling times to 0.1 % and settle_error_pct.
 
-.. list-table:: Model parameters, written by ``make model-params`` run on commit 94b0b4d; the model bench in the CI run of commit 0789cdc gave the same settling figures
+.. list-table:: Model parameters, written by ``make model-params`` run on commit 94b0b4d; the model bench in the CI run of commit 69deac8 gave the same settling figures
    :header-rows: 1
 
    * - Parameter
@@ -514,7 +514,7 @@ rst_n falls, through a whole calibration. With rst_n low from time zero, as the 
 the whole bench gives it, Icarus sees no falling edge, so the outputs stay unknown until the first
 rising clock edge (125 ns), which clears the reset synchroniser and resets every flip-flop.
 
-In the CI run of commit 0789cdc, synthesis gave 125 cells (2043 µm²), and the routed logic takes
+In the CI run of commit 69deac8, synthesis gave 125 cells (2043 µm²), and the routed logic takes
 2279 µm² of standard cells at 35 % utilisation in a die 117.5 µm square. The router reported no
 violation. The worst setup slack is 8.88 ns at the slow corner and 9.42 ns at the fast one, set by
 the output budget, and the worst hold slack is 0.378 and 0.128 ns, which are the rows' figures.

@@ -148,7 +148,7 @@ where the divider gave one at 13 MHz. A 4 V step also takes the tail node out of
 read 21.6 V/µs where a 2 V step reads 29.7 V/µs. The model now has R_in, R_f ∥ C_f and C_in at each
 summing node, C_in is fitted to the closed-loop response of the transistors, and the slew rate comes
 from a 2 V step. The three corners then agreed within 1.19 to 1.78 % (model bench in the CI run of
-commit 0789cdc, with the extracted stage1).
+commit 69deac8, with the extracted stage1).
 
 Flow that stopped under make -j
 -------------------------------

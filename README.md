@@ -85,9 +85,9 @@ whole bench's settle_final_ns. Each configuration ends in SIGNOFF PASS, and the 
 are caught: the logic's polarity slip gives 340 failed checks, the misplaced C_f 16 to 29.5 % of
 model disagreement, the swapped DAC bit a span of −0.13 mV, and the drain short an LVS mismatch.
 
-All figures are from the CI run of commit 0789cdc on 2026-12-25 (`HOME=$(mktemp -d) CI=true bash
-.ci/run` on a fresh clone, which runs `signoff run` on each configuration in `make check`, 30 min
-47 s on 8 cores). The crossings of the specification's ranges are in doc/crossings.rst, and the
+All figures are from the CI run of commit 69deac8 on 2026-12-25 (`HOME=$(mktemp -d) CI=true bash
+.ci/run` on a fresh clone, which runs `signoff run` on each configuration in `make -j4 check`, 28 min
+32 s on 8 cores). The CI run of commit 0789cdc gave the same figures. The crossings of the specification's ranges are in doc/crossings.rst, and the
 records on the model (trim search over the span, settling over amplitude) in doc/records.rst. The
 full table of every row at every corner is written by each signoff run to
 `build/signoff/tatfda/spec/table.md`. signoff/pending lists what is not met or not built, and holds no
