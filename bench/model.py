@@ -221,17 +221,21 @@ def run(command, log, folder):
     return text
 
 
-def spice(folder, name, title, body, header, netlist, params=""):
+def spice(folder, name, title, fragments, header, netlist, params=""):
+    """One ngspice run of the project's deck fragments on the netlist that signoff hands over."""
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
-        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{params}"
-                     f".include {ROOT}/bench/{body}\n")
-        if name == "open_loop":
-            handle.write(f".include {ROOT}/bench/op_measure.spice\n"
-                         f".include {ROOT}/bench/ac_measure.spice\n"
-                         f".include {ROOT}/bench/model_open_loop.spice\n")
+        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{params}")
+        handle.writelines(f".include {ROOT}/bench/{fragment}\n" for fragment in fragments)
         handle.write(".end\n")
     return figures(run(["ngspice", "-b", deck], name + ".log", folder))
+
+
+def compile_step(params, vvp, folder):
+    """The step testbench on the model, with the parameter table found in params."""
+    run(["iverilog", "-g2012", "-Wall", "-s", "tatfda_model_step_tb", "-I", params,
+         "-I", f"{ROOT}/model", "-o", vvp, f"{ROOT}/rtl/tatfda_cal.sv", f"{ROOT}/model/tatfda_model.sv",
+         f"{ROOT}/bench/tatfda_model_step_tb.sv"], "iverilog.log", folder)
 
 
 def parameter_table(values, corner):
@@ -253,10 +257,11 @@ def main():
 
     # transistor runs
     open_loop = spice(folder, "open_loop", "tatfda model bench: open-loop response",
-                      "ac_circuit.spice", header, netlist,
+                      ["ac_circuit.spice", "op_measure.spice", "ac_measure.spice",
+                       "model_open_loop.spice"], header, netlist,
                       f".param cc_w={cc_size[0]} cc_l={cc_size[1]} cf_w={cf_size[0]} cf_l={cf_size[1]}\n")
     closed_loop = spice(folder, "closed_loop", "tatfda model bench: closed-loop runs",
-                        "model_step.spice", header, netlist)
+                        ["model_step.spice"], header, netlist)
     for name in ["rz_ohm", "rz_gm2", "cc_pf", "cf_pf", "f_cm_mhz"]:
         if name not in open_loop:
             raise BenchError(f"the open-loop run printed no {name}")
@@ -286,9 +291,7 @@ def main():
 
     # the model on the same step
     vvp = os.path.join(folder, "model_step.vvp")
-    run(["iverilog", "-g2012", "-Wall", "-s", "tatfda_model_step_tb", "-I", folder,
-         "-I", f"{ROOT}/model", "-o", vvp, f"{ROOT}/rtl/tatfda_cal.sv", f"{ROOT}/model/tatfda_model.sv",
-         f"{ROOT}/bench/tatfda_model_step_tb.sv"], "iverilog.log", folder)
+    compile_step(folder, vvp, folder)
     run(["vvp", "-n", vvp, "+waves=model_waves.txt"], "vvp.log", folder)
 
     model = settle_ns(columns(os.path.join(folder, "model_waves.txt"), 3))

@@ -20,10 +20,8 @@ def main():
         params = os.path.abspath(os.path.join(runs, corner))
         if not os.path.isfile(os.path.join(params, "model_params.svh")):
             sys.exit(f"no model_params.svh at {corner}: run make model-params first")
-        vvp = os.path.join(work, f"step_{corner}.vvp")
-        subprocess.run(["iverilog", "-g2012", "-s", "tatfda_model_step_tb", "-I", params, "-I", "model",
-                        "-o", vvp, "rtl/tatfda_cal.sv", "model/tatfda_model.sv",
-                        "bench/tatfda_model_step_tb.sv"], check=True)
+        vvp = os.path.abspath(os.path.join(work, f"step_{corner}.vvp"))
+        model.compile_step(params, vvp, os.path.abspath(work))
         for amplitude in AMPLITUDES:
             waves = os.path.join(work, f"step_{corner}_{amplitude}.txt")
             subprocess.run(["vvp", "-n", vvp, f"+waves={waves}", f"+before={-amplitude / 2}",
