@@ -8,6 +8,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/tatfda_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+DRAWN := $(basename $(notdir $(wildcard layout/tatfda_*.tcl)))
+GDS := $(DRAWN:%=build/layout/%.gds)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: plots all netlist rtl layout layout-png rules whole check signoff test test-generated test-search test-measure test-rules \
   test-model model-params record-step record-search logic flow clean
@@ -23,19 +26,21 @@ build/xschem/%.spice: xschem/%.sch $(XSCHEM_RC)
 
 rtl: build/rtl/tatfda_cal.vvp
 
-layout: build/layout/tatfda_stage1.gds
+layout: $(GDS)
 
-build/layout/tatfda_stage1.gds: layout/tatfda_stage1.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tatfda_stage1.tcl
+build/layout/%.gds: layout/%.tcl
+	$(MAGIC) $<
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-layout-png: build/layout/tatfda_stage1.gds
-	klayout -zz -rd gds=build/layout/tatfda_stage1.gds -rd png=doc/stage1_layout.png -r layout/png.py
+layout-png: $(GDS)
+	@for cell in $(DRAWN); do \
+	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell#tatfda_}_layout.png -r layout/png.py || exit 1; \
+	done
 
-# LU.b and the wide-metal spacing, measured on the drawn first stage
-rules: build/layout/tatfda_stage1.gds
+# LU.b and the wide-metal spacing, measured on every drawn block
+rules: $(GDS)
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
-	$(PYTHON_EXE) layout/rules.py build/layout/tatfda_stage1.gds tatfda_stage1
+	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/rules.py build/layout/$$cell.gds $$cell || exit 1; done
 
 build/rtl/tatfda_cal.vvp: rtl/tatfda_cal.sv
 	@mkdir -p $(@D)
