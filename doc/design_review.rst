@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked cases by hand with the kit's model parameters. A second review
 of the plan added cases 7 to 9, and a review of the first landing, which read the netlists, benches
-and waveforms and reran them from a fresh clone, added L1 to L5. The table keeps each finding, its
-failing case, the fix, and the test or run that covers it.
+and waveforms and reran them from a fresh clone, added L1 to L5. A review of the third landing, rerun
+from a fresh clone with cases of its own, added M1 to M3, and a review of the plan beyond the
+specification (power-down and chopping) added N1 to N5. The table keeps each finding, its failing
+case, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +150,61 @@ failing case, the fix, and the test or run that covers it.
      - Each measure has tests on known networks, a reversed input and a missing input; ``make plots``
        installs matplotlib with pip, or stops with a message naming it.
      - ``make test-measure``.
+   * - M2
+     - THD, the first figure of an ADC driver, had no row. A run after calibration with 3 Vpp
+       differential at 100 kHz into 2 pF per side gave −98 dBc at tt_3v3_27c, HD3 dominant.
+     - moderate
+     - No change of the circuit. The thd bench holds the trim code at 32, without the logic, and reads
+       ngspice's fourier over the last of two periods.
+     - Rows ``thd`` (every corner) and ``thd_mismatch`` (10 samples at tt_3v3_27c), at most −90 dBc.
+   * - M3
+     - The output common mode under mismatch ran from −30 to +64 mV over 30 samples of CI, and from
+       −53 to +32 mV over another 30, because the degenerated CMFB pairs that gave the swing (L2)
+       leave the common-mode loop little gain.
+     - moderate
+     - Open. The CMFB pairs are in the drawn stage1, so they are redrawn with the calibration blocks,
+       aiming at ±15 mV in every sample with the swing and the common-mode margin kept.
+     - ``whole.vocm_error_mv`` is printed in every sample, and gates nothing yet.
+   * - N1
+     - With chop high, an eight-cycle integrate interval (one period of a 500 kHz chop) makes the
+       search 70 cycles, about 18.6 µs from rst_n, against the 16 µs row.
+     - serious
+     - During calibration the logic chops at f_clk/4, so the four-cycle integrate interval is one
+       whole chop period and the search keeps its 46 cycles.
+     - To come with the chopping mode: the whole bench measures cal_us and the trimmed offset with
+       chop high too.
+   * - N2
+     - Chopping the input pair alone leaves the PMOS loads, whose input-referred flicker is their own
+       times (gm_load/gm1)², about 0.5, so about 2.4 µV rms of today's 7.6 µV in 0.5 to 150 Hz stays.
+     - serious
+     - The loads are chopped too, and the estimate counts every device that is not chopped.
+     - To come with the chopping mode: a table of each device's share of the input noise at 1 and
+       10 Hz, and the chop_noise bench.
+   * - N3
+     - On a shared ADC that converts an even number of channels in turn, a chopper that changes state
+       at every conversion meets each channel in the same phase, so chopping does nothing for it.
+     - serious
+     - The chopper advances once per complete channel frame, on an input chop_clk from the ADC's
+       sequencer, and each channel's two consecutive samples are averaged.
+     - To come with the chopping mode: the chop bench converts two channels in that pattern and
+       prints each channel's averaged offset.
+   * - N4
+     - If pd reaches the analog at once while the logic sees it two synchroniser cycles later, a short
+       pd pulse during an integrate interval collapses the bias while the search keeps its bits, up to
+       16 steps (4.4 mV) wrong with cal_done high.
+     - serious
+     - pd and a falling bias_ok set an abort flag asynchronously, the analog powers down on pd OR
+       abort, and the search restarts from the first bit.
+     - To come with the power-down mode: the logic bench sweeps pd's width and position over every
+       phase of the first and last bit, and one transistor run pulses pd during calibration.
+   * - N5
+     - The power-down current would read leakage only: the logic draws nothing in ngspice, while its
+       4 MHz clock tree takes about 1 µA from dvdd, and the trim DAC's divider 6 µA from vcm.
+     - serious
+     - In power-down the logic's clock is gated by a kit clock-gate cell, the chopper is parked and
+       the divider opened.
+     - To come with the power-down mode: the row sums avdd, dvdd and the vcm pin from the transistor
+       bench, plus the logic's power-down current from report_power on the routed logic.
 
 Planted faults
 --------------

@@ -86,6 +86,12 @@ CASES = {
     "measure_psrr_wrong_state.spice": {"psrr_db": None, "Error": WRONG_STATE},
     "measure_swing_state_checked.spice": {"swing_vpp": (1.32, 0.05)},
     "measure_swing_wrong_state.spice": {"swing_vpp": None, "Error": WRONG_STATE},
+    "measure_thd_known.spice": {"thd_dbc": (-79.586, 0.02), "hd2_dbc": (-80.0, 0.02), "hd3_dbc": (-90.0, 0.02)},
+    "measure_thd_swapped.spice": {"thd_dbc": (-79.586, 0.02), "hd2_dbc": (-90.0, 0.02), "hd3_dbc": (-80.0, 0.02)},
+    "measure_thd_no_output.spice": {
+        "thd_dbc": None, "hd2_dbc": None, "hd3_dbc": None, "Error": "the output does not follow the input",
+    },
+    "measure_thd_wrong_state.spice": {"thd_dbc": None, "hd2_dbc": None, "Error": WRONG_STATE},
 }
 
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
