@@ -17,9 +17,3 @@ vacn acn 0 dc 0 ac -0.5
 
 * nulling resistor probe, idle until the measure drives it
 irz xamp.o1n xamp.xstage2.zp dc 0 ac 0
-
-* the output device's drain current has no branch of its own, so its gm is read from the device;
-* the name holds because stage2 stays a schematic in signoff
-.control
-set output_gm = "@n.xamp.xstage2.xm1.nsg13_hv_pmos[gm]"
-.endc

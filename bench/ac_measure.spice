@@ -1,5 +1,5 @@
 * the ac bench's analyses and figures: gain_db and ugf_mhz from the open-loop gain between the
-* gates and the outputs, rz_ohm and rz_gm2 from the p side's nulling device
+* gates and the outputs, rz_ohm from the p side's nulling device
 .control
 ac dec 20 1 1g
 let gain = (v(outp)-v(outn))/(v(ampp)-v(ampn))
@@ -31,12 +31,8 @@ alter @vacn[acmag]=0
 alter @irz[acmag]=1
 ac lin 1 1 1
 let rz_ohm = real(v(xamp.xstage2.zp)-v(xamp.o1n))
-
-* product with the output device's gm, which the bench names
-let rz_gm2 = rz_ohm*$output_gm
-if rz_ohm gt 0 and rz_gm2 gt 0
+if rz_ohm gt 0
   echo "rz_ohm = $&rz_ohm"
-  echo "rz_gm2 = $&rz_gm2"
 else
   echo "Error: the nulling resistor reads no positive resistance"
 end

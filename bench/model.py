@@ -262,17 +262,22 @@ def main():
                       f".param cc_w={cc_size[0]} cc_l={cc_size[1]} cf_w={cf_size[0]} cf_l={cf_size[1]}\n")
     closed_loop = spice(folder, "closed_loop", "tatfda model bench: closed-loop runs",
                         ["model_step.spice"], header, netlist)
-    for name in ["rz_ohm", "rz_gm2", "cc_pf", "cf_pf", "f_cm_mhz"]:
+    second_stage = spice(folder, "stage2", "tatfda model bench: second stage on the bias cell",
+                         ["stage2_circuit.spice", "model_stage2_bias.spice", "stage2_measure.spice"], header, netlist)
+    for name in ["rz_ohm", "cc_pf", "cf_pf", "f_cm_mhz"]:
         if name not in open_loop:
             raise BenchError(f"the open-loop run printed no {name}")
+    for name in ["rz_ohm", "gm2_ms"]:
+        if name not in second_stage:
+            raise BenchError(f"the second-stage run printed no {name}")
     for name in ["vod_zero", "vod_full", "slew_v_us", "out_low", "out_high"]:
         if name not in closed_loop:
             raise BenchError(f"the closed-loop run printed no {name}")
 
     # parameters
     cc = open_loop["cc_pf"] * 1e-12
-    r_z = open_loop["rz_ohm"]
-    gm2 = open_loop["rz_gm2"] / r_z
+    r_z = second_stage["rz_ohm"]
+    gm2 = second_stage["gm2_ms"] * 1e-3
     tau_z = cc * (r_z - 1 / gm2)
     a0, w_u, w_p2, fit_error = fit_response(columns(os.path.join(folder, "ac_gain.txt"), 4), tau_z)
     c_f = open_loop["cf_pf"] * 1e-12

@@ -26,7 +26,9 @@ bbb3 b3b 0 v=v(avdd)*(1-v(code3))
 bbb4 b4b 0 v=v(avdd)*(1-v(code4))
 bbb5 b5b 0 v=v(avdd)*(1-v(code5))
 
-.options method=gear reltol=1e-4
+* a 1 Tohm shunt on every node: without it the transient operating point at code 63 stopped with a
+* time step too small once stage2 was extracted
+.options method=gear reltol=1e-4 rshunt=1e12
 .nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5 v(xamp.o1p)={vdd-1.05} v(xamp.o1n)={vdd-1.05}
 
 .include bench/op_measure.spice

@@ -17,13 +17,14 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=avdd}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=o1p}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=outn}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M3 l=2u w=112u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {sink, 28 units of vbn for 280 uA, leaves 0.3 V at the lowest output} 40 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M3 l=2u w=112u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sink, 28 units of vbn for 280 uA, leaves 0.3 V at the lowest output.
+14 fingers of 8 um, because 112 um in 12 fingers puts each finger off the 5 nm grid} 40 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 20 230 0 1 {name=l11 lab=avss}
 C {lab_pin.sym} 20 200 0 1 {name=l12 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M4 l=2u w=112u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M4 l=2u w=112u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} 380 200 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 420 230 0 1 {name=l15 lab=avss}
@@ -69,22 +70,6 @@ C {lab_pin.sym} 1620 270 0 1 {name=l37 lab=rg}
 C {lab_pin.sym} 1580 300 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} 1620 330 0 1 {name=l39 lab=avss}
 C {lab_pin.sym} 1620 300 0 1 {name=l40 lab=avss}
-T {wire loads} 2000 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 1 {name=l41 lab=outp}
-C {lab_pin.sym} 2000 30 0 1 {name=l42 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 1 {name=l43 lab=outn}
-C {lab_pin.sym} 2100 30 0 1 {name=l44 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 2200 0 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2200 -30 0 1 {name=l45 lab=zp}
-C {lab_pin.sym} 2200 30 0 1 {name=l46 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 2300 0 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2300 -30 0 1 {name=l47 lab=zn}
-C {lab_pin.sym} 2300 30 0 1 {name=l48 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 2400 0 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 1 {name=l49 lab=rg}
-C {lab_pin.sym} 2400 30 0 1 {name=l50 lab=avss}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=avss}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=o1p}

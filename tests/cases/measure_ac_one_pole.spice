@@ -1,7 +1,6 @@
 ac measure on a known network: one pole, 100 dB and 30 MHz, a 1.5 kohm nulling resistor
 * 1 mS into 100 Mohm and 5.3052 pF gives 100 dB, a pole at 300 Hz and a unity-gain frequency of
-* 30.0 MHz; o1 sits 1.05 V below avdd, the nulling resistor is 1.5 kohm and the stand-in output
-* device's gm 1.2 mS, so rz_gm2 is 1.8
+* 30.0 MHz; o1 sits 1.05 V below avdd and the nulling resistor is 1.5 kohm
 .subckt standin_stage2 o1n
 rz zp o1n 1.5k
 .ends
@@ -23,12 +22,7 @@ eoutp outp mid x 0 0.5
 eoutn outn mid x 0 -0.5
 xamp avdd standin
 irz xamp.o1n xamp.xstage2.zp dc 0 ac 0
-gout gm 0 mid 0 1.2m
-rgm gm 0 1
 
-.control
-set output_gm = "@gout[gain]"
-.endc
 .include bench/op_measure.spice
 .include bench/ac_measure.spice
 .end

@@ -21,12 +21,7 @@ eoutp outp mid x 0 -0.5
 eoutn outn mid x 0 0.5
 xamp avdd standin
 irz xamp.o1n xamp.xstage2.zp dc 0 ac 0
-gout gm 0 mid 0 1.2m
-rgm gm 0 1
 
-.control
-set output_gm = "@gout[gain]"
-.endc
 .include bench/op_measure.spice
 .include bench/ac_measure.spice
 .end

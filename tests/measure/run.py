@@ -42,12 +42,12 @@ CASES = {
         "Error": "the output did not follow the step",
     },
     "measure_ac_one_pole.spice": {
-        "gain_db": (100.0, 0.01), "ugf_mhz": (30.0, 0.1), "rz_ohm": (1500.0, 0.5), "rz_gm2": (1.8, 1e-3),
+        "gain_db": (100.0, 0.01), "ugf_mhz": (30.0, 0.1), "rz_ohm": (1500.0, 0.5),
     },
     "measure_ac_reversed.spice": {"gain_db": None, "ugf_mhz": None, "rz_ohm": (1500.0, 0.5)},
     "measure_ac_no_gain.spice": {"gain_db": None, "ugf_mhz": None, "rz_ohm": (1500.0, 0.5)},
     "measure_ac_wrong_state.spice": {
-        "gain_db": None, "ugf_mhz": None, "rz_ohm": None, "rz_gm2": None, "Error": WRONG_STATE,
+        "gain_db": None, "ugf_mhz": None, "rz_ohm": None, "Error": WRONG_STATE,
     },
     "measure_loop_two_pole.spice": {
         "pm_deg": (51.90, 0.1), "crossover_mhz": (7.8615, 0.02), "cm_pm_rest_deg": (67.64, 0.1),
@@ -86,6 +86,10 @@ CASES = {
     "measure_psrr_wrong_state.spice": {"psrr_db": None, "Error": WRONG_STATE},
     "measure_swing_state_checked.spice": {"swing_vpp": (1.32, 0.05)},
     "measure_swing_wrong_state.spice": {"swing_vpp": None, "Error": WRONG_STATE},
+    "measure_stage2_known.spice": {"gm2_ms": (1.5, 1e-4), "rz_ohm": (1200.0, 0.1), "rz_gm2": (1.8, 1e-4)},
+    "measure_stage2_reversed.spice": {"gm2_ms": None, "rz_gm2": None, "Error": "gm2 -0.0015 S"},
+    "measure_stage2_cc_shorted.spice": {"gm2_ms": None, "rz_ohm": None, "rz_gm2": None, "Error": "gm2 "},
+    "measure_stage2_wrong_state.spice": {"gm2_ms": None, "rz_gm2": None, "Error": "wrong operating point"},
     "measure_thd_known.spice": {"thd_dbc": (-79.586, 0.02), "hd2_dbc": (-80.0, 0.02), "hd3_dbc": (-90.0, 0.02)},
     "measure_thd_swapped.spice": {"thd_dbc": (-79.586, 0.02), "hd2_dbc": (-90.0, 0.02), "hd3_dbc": (-80.0, 0.02)},
     "measure_thd_no_output.spice": {
