@@ -156,3 +156,29 @@ Once CI ran ``make -j4 check``, the jobserver in MAKEFLAGS reached the stock flo
 signoff, and the flow stopped at once with no rule for 2_1_floorplan.sdc, because its targets race
 when run in parallel. flow/run.sh now clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the
 flow, which then routes alike under ``make -j4 flow``.
+
+Miller capacitor drawn at 30 µm
+-------------------------------
+The first stage2 layout had 30 µm Miller plates where the schematic asks 73 µm, so LVS failed on
+their size. Magic's cap_cmim generator stops at 30 µm a side and draws its limit with only a message.
+The layout script raises the generator's limits to 75 µm, the side of the largest plate that MIM.g
+allows (5625 µm²).
+
+Metal2 too small at the nulling devices' drains
+-----------------------------------------------
+DRC of the first stage2 layout failed M2.d twice, where the drains of the triode devices go up to
+metal3 for zp and zn: the via1 and via2 pads left 0.09 µm² of metal2 against 0.144 µm². A 0.6 µm
+square of metal2 now covers each landing.
+
+Sink fingers off the grid
+-------------------------
+The sinks of stage2, 112 µm in 12 fingers, would have had fingers of 9.333 µm, off the 5 nm grid. They
+are now 14 fingers of 8 µm, with the same W and L.
+
+Operating points lost with the wire loads
+-----------------------------------------
+Once the wire loads of stage2 and the feedback network left their schematics, the nominal thd run at
+tt_3v3_27c lost its operating point (gmin and source stepping failed, then the transient fallback
+stopped with a time step too small), and with stage2 extracted the model bench's operating point at
+code 63 failed the same way. Both decks now shunt every node through 1 TΩ, as dac and psrr do, and
+converge. The thd figure at tt_3v3_27c was −98.011 dBc before both changes and −97.975 dBc after.

@@ -63,19 +63,6 @@ C {lab_pin.sym} 1200 130 0 1 {name=l34 lab=rfp}
 C {sg13g2_pr/cap_cmim.sym} 1500 100 0 0 {name=C2 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 70 0 1 {name=l35 lab=outn}
 C {lab_pin.sym} 1500 130 0 1 {name=l36 lab=rfn}
-T {wire loads} 1900 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1900 -30 0 1 {name=l37 lab=rip}
-C {lab_pin.sym} 1900 30 0 1 {name=l38 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 1 {name=l39 lab=rin}
-C {lab_pin.sym} 2000 30 0 1 {name=l40 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 1 {name=l41 lab=rfp}
-C {lab_pin.sym} 2100 30 0 1 {name=l42 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 2200 0 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2200 -30 0 1 {name=l43 lab=rfn}
-C {lab_pin.sym} 2200 30 0 1 {name=l44 lab=avss}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=inp}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=inn}
 C {iopin.sym} -400 -140 0 0 {name=p3 lab=outp}
