@@ -26,8 +26,10 @@ def table(bench, name, corner="tt_3v3_27c"):
     return numpy.loadtxt(path_of(bench, name, corner))
 
 
-def figure_of(bench, name, corner):
-    with open(path_of(bench, "command.log" if bench == "model" else "run.log", corner)) as handle:
+def figure_of(bench, name, corner, log=None):
+    if log is None:
+        log = "command.log" if bench == "model" else "run.log"
+    with open(path_of(bench, log, corner)) as handle:
         for line in handle:
             match = re.match(rf"^{name} = (\S+)", line)
             if match:
@@ -104,9 +106,8 @@ def step():
 
 
 def nulling_resistor():
-    resistance = [figure_of("ac", "rz_ohm", corner) for corner in CORNERS]
-    product = [figure_of("ac", "rz_gm2", corner) for corner in CORNERS]
-    inverse_gm2 = [r / p for r, p in zip(resistance, product)]
+    resistance = [figure_of("model", "rz_ohm", corner, "stage2.log") for corner in CORNERS]
+    inverse_gm2 = [1e3 / figure_of("model", "gm2_ms", corner, "stage2.log") for corner in CORNERS]
     figure, axis = plt.subplots(figsize=(5.5, 3.2))
     positions = numpy.arange(len(CORNERS))
     axis.bar(positions - 0.2, resistance, 0.4, label="R_z")
@@ -115,7 +116,7 @@ def nulling_resistor():
     axis.set_ylabel("ohm")
     axis.legend(loc="lower right")
     axis.grid(True, axis="y", alpha=0.3)
-    axis.set_title("nulling resistor against the output stage, extracted stage1")
+    axis.set_title("nulling resistor against the output stage, extracted stage2")
     figure.tight_layout()
     figure.savefig("doc/nulling_resistor.png", dpi=90)
 
