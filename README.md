@@ -97,12 +97,12 @@ row now.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, compiles the logic, draws stage1 and runs the whole bench at tt_3v3_27c, printing its figures |
-| `make layout` | runs layout/tatfda_stage1.tcl in Magic, which writes build/layout/tatfda_stage1.gds |
-| `make rules` | measures LU.b and the wide-metal spacing on that GDS with layout/rules.py |
-| `make check` | runs `signoff run` on each configuration in signoff/, the rule script on stage1, then the project's own tests |
-| `make plots` | reruns ac at the three corners and model, dac and whole at tt_3v3_27c, and redraws the datasheet's curves (installs matplotlib with pip if it is missing) |
-| `make layout-png` | redraws doc/stage1_layout.png with KLayout |
+| `make` | netlists the schematics, compiles the logic, draws the layouts and runs the whole bench at tt_3v3_27c, printing its figures |
+| `make layout` | runs each script in layout/ (stage1, stage2, the feedback network) in Magic, which writes build/layout/CELL.gds |
+| `make rules` | measures LU.b and the wide-metal spacing on each drawn block with layout/rules.py |
+| `make check` | runs `signoff run` on each configuration in signoff/, the rule script on each drawn block, then the project's own tests |
+| `make plots` | reruns ac and model at the three corners and dac and whole at tt_3v3_27c, and redraws the datasheet's curves (installs matplotlib with pip if it is missing) |
+| `make layout-png` | redraws the pictures of the drawn blocks (doc/stage1_layout.png and the others) with KLayout |
 | `make flow` | places and routes the calibration logic with the stock OpenROAD flow and prints its violations and slack |
 | `make model-params` | runs the model bench at the three corners and rewrites model/tatfda_model_params.svh from it |
 | `make record-step` | settles the model over step amplitudes at each corner, with the parameters of the last `make model-params` |
@@ -116,6 +116,8 @@ row now.
 | signoff/tatfda.toml | models | every locked row and the project's own rows, with stage1 extracted from its layout and the other blocks as schematics, the model, logic and flow commands, and the planted trim DAC, feedback capacitor and logic faults |
 | signoff/tatfda_r1.toml | models | the known-offset case (+1.26 mV on the inp device), on the schematics, because the extracted stage1 splits that device into fingers under other names |
 | signoff/tatfda_stage1.toml | analog | DRC and LVS of stage1, its gain-bandwidth into o1 on the extracted netlist, and the planted layout fault |
+| signoff/tatfda_stage2.toml | analog | DRC and LVS of stage2, and R_z·gm2 of its output device on the extracted netlist |
+| signoff/tatfda_feedback.toml | analog | DRC and LVS of the feedback network, its feedback factor at 30 MHz on the extracted netlist, and the planted C_f fault in both views |
 
 ## Tools
 
@@ -124,7 +126,7 @@ row now.
 | signoff | the project's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | ngspice 45 with d_cosim and Icarus (ivlng) | every bench |
 | xschem | netlists of the leaf cells |
-| Magic 8.3 | the layout of stage1, from the kit's device generators |
+| Magic 8.3 | the layouts of stage1, stage2 and the feedback network, from the kit's device generators |
 | KLayout (the klayout module of `$PYTHON_EXE`) | the rule script and the layout's picture |
 | Icarus Verilog 13 | the calibration logic, in d_cosim and in its testbenches, and the real-number model |
 | Verilator 5 | the real-number model's top, built with `--binary --timing` in `make test-model` |
@@ -150,7 +152,7 @@ row now.
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics and the scripts that write the two generated ones |
-| layout | the Magic script of stage1, the rule script and the picture script |
+| layout | the Magic scripts of the drawn blocks, the rule script and the picture script |
 | netlist | tatfda_amplifier.spice and tatfda_analog.spice, the SPICE above the leaves |
 | rtl | tatfda_cal.sv |
 | model | the real-number model, its per-corner table and the table's generator |
