@@ -182,3 +182,25 @@ tt_3v3_27c lost its operating point (gmin and source stepping failed, then the t
 stopped with a time step too small), and with stage2 extracted the model bench's operating point at
 code 63 failed the same way. Both decks now shunt every node through 1 TΩ, as dac and psrr do, and
 converge. The thd figure at tt_3v3_27c was −98.011 dBc before both changes and −97.975 dBc after.
+
+Lone via pads under the C_f plates
+----------------------------------
+Each C_f plate of the first feedback layout was reached over a metal2 jog from its resistor end.
+Where that end lay under its plate the jog had no length, and its via2 pads left metal2 islands of
+0.09 µm² against M2.d's 0.144 µm². Such a connection now runs straight up in metal3 with no via2.
+
+Port label off the ring's metal
+-------------------------------
+The feedback network's avss label sat on the centre line of the substrate ring, which is wider than
+the ring's metal1 there, and the kit's deck reported Pin.e. The label now sits on the metal1 strap of
+the dummies.
+
+Model bench without an operating point, feedback network extracted
+------------------------------------------------------------------
+With the extracted feedback network the model bench's transient operating points failed at
+tt_3v3_27c with a time step too small. Magic extracts the body of each of the 20 rppd segments as a
+net of its own, which carries only wire capacitance and which signoff ties to ground through a very
+large resistance; the kit's rppd model carries its own body capacitance to avss. A 1 TΩ shunt on
+every node did not help. The bench's fallback transient now runs 20 µs in steps of 1 µs instead of
+10 µs in steps of 100 ns, and converges at every corner (1.45 % at tt_3v3_27c, 1.62 % at
+ss_3v0_m20c and 0.09 % at ff_3v6_85c, the latter two on an earlier tree).
