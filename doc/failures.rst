@@ -202,5 +202,5 @@ tt_3v3_27c with a time step too small. Magic extracts the body of each of the 20
 net of its own, which carries only wire capacitance and which signoff ties to ground through a very
 large resistance; the kit's rppd model carries its own body capacitance to avss. A 1 TΩ shunt on
 every node did not help. The bench's fallback transient now runs 20 µs in steps of 1 µs instead of
-10 µs in steps of 100 ns, and converges at every corner (1.45 % at tt_3v3_27c, 1.62 % at
-ss_3v0_m20c and 0.09 % at ff_3v6_85c, the latter two on an earlier tree).
+10 µs in steps of 100 ns, and the bench then gave 1.45 % at tt_3v3_27c. At ss_3v0_m20c and
+ff_3v6_85c the former transient had converged (1.62 and 0.09 %).
