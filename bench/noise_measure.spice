@@ -19,6 +19,9 @@ else
   echo "Error: the lone resistor or the temperature is missing"
 end
 
+* each analysis's plots are dropped once read, so an analysis that fails cannot hand on the last one's
+destroy all
+
 * amplifier alone, servo in place
 noise v(outp,outn) vacd lin 1 100k 100k
 let noise_gain = onoise_spectrum/inoise_spectrum
@@ -28,6 +31,8 @@ if noise_gain gt 0.5 and noise_nv gt 0
 else
   echo "Error: the amplifier's input does not reach the output"
 end
+
+destroy all
 
 * closed loop, referred to the differential voltage at the pins
 alter rservop = 1m
