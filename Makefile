@@ -10,10 +10,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DRAWN := $(basename $(notdir $(wildcard layout/tatfda_*.tcl)))
 GDS := $(DRAWN:%=build/layout/%.gds)
+JOBS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: plots all netlist rtl layout layout-png rules whole check signoff test test-generated test-search test-measure test-rules \
-  test-model model-params record-step record-search logic flow clean
+  test-model test-record model-params record-step record-search record-dac logic flow clean
 all: netlist rtl layout whole
 
 netlist: $(NETLISTS)
@@ -55,7 +56,7 @@ check: netlist rtl layout signoff rules test
 signoff: netlist rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: test-generated test-search test-measure test-rules test-model
+test: test-generated test-search test-measure test-rules test-model test-record
 	@passed=$$(cat build/test/*.passed | awk '{s+=$$1} END {print s}'); \
 	failed=$$(cat build/test/*.failed | awk '{s+=$$1} END {print s}'); \
 	echo "tests: $$passed passed, $$failed failed" | tee build/test/summary; test "$$failed" -eq 0
@@ -97,6 +98,11 @@ test-model:
 	@mkdir -p build/test
 	python3 tests/model/run.py build/test/model
 
+# the dac record's summary on values with known answers
+test-record:
+	@mkdir -p build/test
+	python3 tests/record/run.py build/test/record
+
 # the rule script on small layouts with known answers
 test-rules:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
@@ -124,6 +130,11 @@ record-search: rtl
 	    > build/record/search_$$corner.log || exit 1; \
 	  grep -E '^(sweep|search|miss):' build/record/search_$$corner.log; \
 	done
+
+# the dac bench with 30 mismatch samples at each corner, 93 runs of 1 to 4 CPU minutes, and its summary
+record-dac: netlist layout
+	signoff sim signoff/tatfda.toml dac --samples 30 -j $(JOBS) --out build/record/dac
+	python3 bench/record_dac.py build/record/dac/spec/values.csv signoff/tatfda.limits.toml
 
 # the logic's bench around the model and its reset test
 logic: rtl

@@ -150,6 +150,19 @@ case, the fix, and the test or run that covers it.
      - Each measure has tests on known networks, a reversed input and a missing input; ``make plots``
        installs matplotlib with pip, or stops with a message naming it.
      - ``make test-measure``.
+   * - M1
+     - Under mismatch the largest trim step reached 0.2961 mV and the least span 8.107 mV, 1.3 % from
+       each limit, and over 80 samples the limits lay 3.2σ and 3.6σ from the means. The major carry
+       at mid-code (32 units against 31) sets the step's spread, and gm1, the PMOS reference mirror
+       and the V-to-I amplifier's offset set V_u's.
+     - serious
+     - Open. A first cut with bits 3 to 5 as seven unary cells of 8 units, units of four times the
+       area and vref at the 2/5 tap gave a worst step of 0.2837 mV and a least span of 8.488 mV over
+       10 samples a corner (6.2σ and 11σ from the limits), but its larger gate line slowed start-up
+       at ss_3v0_m20c to 3.78 µs after a 1 µs ramp and stopped the 100 µs ramp's simulation with a
+       time step too small, so it is not in the design yet (see the design failures).
+     - Rows ``dac_step_mismatch`` and ``dac_span_mismatch``, 10 samples at every corner in CI;
+       ``make record-dac``, 30 samples at every corner.
    * - M2
      - THD, the first figure of an ADC driver, had no row. A run after calibration with 3 Vpp
        differential at 100 kHz into 2 pF per side gave −98 dBc at tt_3v3_27c, HD3 dominant.

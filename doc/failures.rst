@@ -204,3 +204,16 @@ large resistance; the kit's rppd model carries its own body capacitance to avss.
 every node did not help. The bench's fallback transient now runs 20 µs in steps of 1 µs instead of
 10 µs in steps of 100 ns, and the bench then gave 1.45 % at tt_3v3_27c. At ss_3v0_m20c and
 ff_3v6_85c the former transient had converged (1.62 and 0.09 %).
+
+Segmented trim DAC that slowed start-up
+---------------------------------------
+A first cut of the trim DAC with bits 3 to 5 as seven unary cells of 8 units, NMOS units of 2 µm by
+80 µm and PMOS units of 4 µm by 8 µm, and vref at the 2/5 tap of the divider met the step and span
+with 6.2σ and 11σ over 10 samples a corner. Three faults kept it out of the design. Nodes inside an
+open series string of steering switches floated and stopped the loop bench's operating point at
+ss_3v0_m20c, until each was held on its segment by a switch on the opposite bit line. The dac
+bench's sweep points that fell back to a 10 µs transient operating point had not settled, which gave
+false steps of 0.06 to 0.47 mV. The four-times gate area of the units slowed the gate line, so the
+start-up after a 1 µs ramp took 3.78 µs at ss_3v0_m20c (1.36 µs before) and the 100 µs ramp's run
+stopped at 64.8 µs with a time step too small at vcm. The gate line needs a stronger feed before the
+larger units can stay.

@@ -106,3 +106,16 @@ The model's comparator reads an exact tie (outp − outn + its offset = 0) as ne
 exactly on a decision threshold ends at +V_u, just outside the interval. The sweep's grid does not
 land on a threshold. ``make test-search`` in CI runs the typed cases and a coarser sweep at
 tt_3v3_27c, in steps of 1.25·V_u without comparator offset and 2.5·V_u with it.
+
+Trim DAC under mismatch
+-----------------------
+
+Unlike the records above, this one comes from transistors: the dac bench on the schematic of the
+trim DAC with stage1, stage2 and the feedback network extracted, as in CI. ``make record-dac`` runs
+it nominal and with 30 mismatch samples at each corner (93 runs of 1 to 4 CPU minutes each) and
+prints, per corner, the mean, the sigma and the worst sample of step_mv and span_mv, with the
+distance from the mean to the specification's limit in sigma. Its seeds are the sample numbers, so
+the first 10 samples of each corner are those of CI.
+
+No recorded run is in this tree yet, so the 10-sample runs of CI are the latest figures under
+mismatch.

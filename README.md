@@ -107,6 +107,7 @@ row now.
 | `make model-params` | runs the model bench at the three corners and rewrites model/tatfda_model_params.svh from it |
 | `make record-step` | settles the model over step amplitudes at each corner, with the parameters of the last `make model-params` |
 | `make record-search` | runs the trim search around the model over ±9 mV in steps of V_u/8 at each corner's table (about 21 CPU minutes each) |
+| `make record-dac` | runs the dac bench nominal and with 30 mismatch samples at each corner and prints the mean, sigma and worst of the step and span (93 runs of 1 to 4 CPU minutes; `JOBS=N` sets the parallel runs, 2 by default) |
 | `make logic` | runs the logic's bench around the model and its reset test |
 
 `.ci/run` installs what is missing, calls `make -j4 check` and prints `signoff/pending`.
@@ -131,7 +132,7 @@ row now.
 | Icarus Verilog 13 | the calibration logic, in d_cosim and in its testbenches, and the real-number model |
 | Verilator 5 | the real-number model's top, built with `--binary --timing` in `make test-model` |
 | Yosys, OpenROAD and the OpenROAD flow scripts (`$FLOW_HOME`) | the logic's synthesis, place and route, and timing at the slow and fast corners |
-| Python 3 | the schematic generators and the measure tests; matplotlib for `make plots` only |
+| Python 3 | the schematic generators, the model bench, the measure tests and the dac record; matplotlib for `make plots` only |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 
 ## Ports
