@@ -36,9 +36,9 @@ bbb5 b5b 0 v=v(avdd)*(1-v(code5))
 .control
 * gmin and source stepping always fail on this loop, so each operating point goes straight to the
 * transient that ngspice falls back to. That transient ramps the supplies over 5 us and runs to
-* 20 us, because with the feedback network extracted 10 us in steps of 100 ns without a ramp
-* stopped with a time step too small.
-optran 0 0 0 1u 20u 5u
+* 20 us in steps of 100 ns, because with the feedback network extracted 10 us without a ramp
+* stopped with a time step too small, and so did steps of 1 us with C_f planted across R_in.
+optran 0 0 0 100n 20u 5u
 
 * codes 0 and 63, whose outputs differ by 2 x 126 V_u
 alter vcode5 dc = 0

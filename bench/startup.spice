@@ -6,6 +6,10 @@ tatfda startup: settling after a supply ramp of ramp_us, and the time bias_ok ri
 .param tramp={ramp_us*1u}
 .tran 20n {ramp_us*1u+10u}
 
+* trapezoidal integration: with stage2 and the feedback network extracted, gear stopped the 100 us
+* ramp at ss_3v0_m20c with a time step too small at vcm 64.8 us in, with or without node shunts
+.options method=trap
+
 vavdd avdd 0 pwl(0 0 {tramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
 vvcm vcmsrc 0 1.5

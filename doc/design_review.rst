@@ -159,8 +159,8 @@ case, the fix, and the test or run that covers it.
      - Open. A first cut with bits 3 to 5 as seven unary cells of 8 units, units of four times the
        area and vref at the 2/5 tap gave a worst step of 0.2837 mV and a least span of 8.488 mV over
        10 samples a corner (6.2σ and 11σ from the limits), but its larger gate line slowed start-up
-       at ss_3v0_m20c to 3.78 µs after a 1 µs ramp and stopped the 100 µs ramp's simulation with a
-       time step too small, so it is not in the design yet (see the design failures).
+       at ss_3v0_m20c after a 1 µs ramp from 1.36 to 3.78 µs, against the plan's 2 µs, and it has
+       not been through a whole CI run, so it is not in the design yet (see the design failures).
      - Rows ``dac_step_mismatch`` and ``dac_span_mismatch``, 10 samples at every corner in CI;
        ``make record-dac``, 30 samples at every corner.
    * - M2

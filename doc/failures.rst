@@ -209,11 +209,26 @@ Segmented trim DAC that slowed start-up
 ---------------------------------------
 A first cut of the trim DAC with bits 3 to 5 as seven unary cells of 8 units, NMOS units of 2 µm by
 80 µm and PMOS units of 4 µm by 8 µm, and vref at the 2/5 tap of the divider met the step and span
-with 6.2σ and 11σ over 10 samples a corner. Three faults kept it out of the design. Nodes inside an
+with 6.2σ and 11σ over 10 samples a corner. Three faults were met on the way. Nodes inside an
 open series string of steering switches floated and stopped the loop bench's operating point at
 ss_3v0_m20c, until each was held on its segment by a switch on the opposite bit line. The dac
 bench's sweep points that fell back to a 10 µs transient operating point had not settled, which gave
-false steps of 0.06 to 0.47 mV. The four-times gate area of the units slowed the gate line, so the
-start-up after a 1 µs ramp took 3.78 µs at ss_3v0_m20c (1.36 µs before) and the 100 µs ramp's run
-stopped at 64.8 µs with a time step too small at vcm. The gate line needs a stronger feed before the
-larger units can stay.
+false steps of 0.06 to 0.47 mV, until each code was visited twice and the second point read. The
+four-times gate area of the units slowed the gate line, so the start-up after a 1 µs ramp took
+3.78 µs at ss_3v0_m20c (1.36 µs before). The gate line needs a stronger feed before the larger units
+can stay, and the first cut is kept out of the design until then.
+
+Start-up run stopped at vcm
+---------------------------
+With stage2 and the feedback network extracted, the startup bench's 100 µs ramp at ss_3v0_m20c
+stopped 64.8 µs in with a time step too small at vcm, with the former and the segmented trim DAC
+alike. A 1 TΩ or 1 GΩ shunt on every node, a 50 ns step limit, tighter abstol and vntol, and gear of
+order 2 all stopped at the same point; trapezoidal integration runs through, and gives the same
+1.36 µs for the 1 µs ramp. The startup bench now integrates with trap.
+
+Planted C_f fault without an operating point
+--------------------------------------------
+With the feedback network extracted and C_f planted across R_in, the model bench's transient
+operating point at tt_3v3_27c stopped with a time step too small, so the fault gave no figure instead
+of a missed row. Its fallback transient now takes steps of 100 ns instead of 1 µs; the fault then
+gives 16.0 to 29.9 % and the design 0.09 to 1.61 %.
