@@ -4,8 +4,9 @@ tatfda datasheet
 tatfda drives both inputs of a 12-bit, 1 MS/s SAR ADC from a differential signal at a gain of −1.
 It runs from a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply, drives 2 pF on each
 output, and calibrates its own input offset once after reset. Every circuit figure below comes from
-ngspice with the kit's corner models, on the first stage extracted from its layout (capacitance only)
-and the schematics of every other block ("extracted stage1"), unless it says otherwise.
+ngspice with the kit's corner models, on stage1, stage2 and the feedback network extracted from their
+layouts (capacitance only) and the schematics of every other block ("extracted signal path"), unless
+it says otherwise.
 
 ::
 
@@ -131,7 +132,7 @@ Conditions of use
 Characteristics
 ---------------
 
-.. list-table:: Characteristics, from the CI run of commit 69deac8 on 2026-12-25
+.. list-table:: Characteristics, from the CI runs of commits 091c486 and 383fb86 on 2026-12-26
    :header-rows: 1
 
    * - Figure
@@ -145,127 +146,141 @@ Characteristics
      - ≥ 75 dB
      - 102.17
      - 102.33
-     - 100.30
-     - extracted stage1
+     - 100.28
+     - extracted signal path
      - ac
    * - Unity-gain frequency
      - ≥ 20 MHz
-     - 32.71
-     - 28.75
-     - 37.70
-     - extracted stage1
+     - 32.72
+     - 28.78
+     - 37.73
+     - extracted signal path
      - ac
    * - Phase margin, gain 1
      - ≥ 55°
      - 105.8
-     - 109.0
+     - 109.1
      - 102.3
-     - extracted stage1
+     - extracted signal path
      - loop
    * - Common-mode loop margin (worse of rest and ±0.75 V)
      - ≥ 45°
      - 81.7
      - 83.4
-     - 79.4
-     - extracted stage1
+     - 79.3
+     - extracted signal path
      - loop
    * - V-to-I loop margin
      - ≥ 45°
      - 69.8
      - 71.1
      - 68.1
-     - extracted stage1
+     - extracted signal path
      - loop
    * - Input noise at 100 kHz, amplifier
      - ≤ 18 nV/√Hz
      - 11.14
      - 10.59
      - 11.84
-     - extracted stage1, .noise
+     - extracted signal path, .noise
      - noise
    * - Input noise at 100 kHz, at the pins
      - reported
      - 34.49
      - 33.01
      - 36.27
-     - extracted stage1, .noise
+     - extracted signal path, .noise
      - noise
    * - Supply power
      - ≤ 4 mW at tt
-     - 3.674
+     - 3.672
      -
      -
-     - extracted stage1
+     - extracted signal path
      - power
    * - Start-up, 1 µs ramp (100 µs ramp: 0)
      - ≤ 5 µs
      - 0.96
      - 1.36
      - 0.67
-     - extracted stage1
+     - extracted signal path
      - startup
    * - Input offset after trim, 10 samples each
      - ≤ 0.5 mV
-     - 0.124 worst
-     - 0.144 worst
-     - 0.130 worst
-     - extracted stage1
+     - 0.117 worst
+     - 0.135 worst
+     - 0.116 worst
+     - extracted signal path
      - whole
    * - Calibration time from rst_n
      - ≤ 16 µs
      - 12.63
      - 12.63
      - 12.63
-     - extracted stage1
+     - extracted signal path
      - whole
    * - Settling of a 1 V step to 0.1 %
      - ≤ 500 ns
-     - 66.0
-     - 100.6
-     - 64.0
-     - extracted stage1
+     - 65.6
+     - 100.7
+     - 64.9
+     - extracted signal path
      - whole
    * - Output common mode from vcm, 10 samples each
      - reported
-     - −20.7 to +55.8 mV
-     - −30.1 to +46.9 mV
-     - −10.4 to +64.4 mV
-     - extracted stage1
+     - −19.9 to +56.5 mV
+     - −29.2 to +47.6 mV
+     - −9.7 to +64.9 mV
+     - extracted signal path
      - whole
    * - Trim DAC span, each direction, 10 samples each
      - ≥ 8 mV
-     - 8.107 least
-     - 8.200 least
-     - 8.170 least
-     - extracted stage1
+     - 8.315 least
+     - 8.433 least
+     - 8.361 least
+     - extracted signal path
      - dac
    * - Largest trim DAC step, 10 samples each
      - ≤ 0.3 mV
-     - 0.2892 worst
-     - 0.2961 worst
-     - 0.2868 worst
-     - extracted stage1
+     - 0.2912 worst
+     - 0.2987 worst
+     - 0.2890 worst
+     - extracted signal path
      - dac
+   * - THD, 3 Vpp differential at 100 kHz, harmonics 2 to 9
+     - ≤ −90 dBc (project row)
+     - −98.0
+     - −93.4
+     - −101.4
+     - extracted signal path
+     - thd
+   * - THD, 10 samples at tt
+     - ≤ −90 dBc (project row)
+     - −96.7 worst
+     -
+     -
+     - extracted signal path
+     - thd
    * - PSRR at 100 kHz, 10 samples at tt
      - ≥ 50 dB (stretch)
-     - 85.4 worst
+     - 83.7 worst
      -
      -
-     - extracted stage1
+     - extracted signal path
      - psrr
    * - Output swing at 3.0 V
      - ≥ 3 Vpp (stretch)
      - 3.684
      - 3.489
      - 3.641
-     - extracted stage1
+     - extracted signal path
      - swing
    * - Settling of the 1 V step, model against transistors
      - ≤ 15 %
-     - 1.78
-     - 1.46
-     - 1.19
-     - model and extracted stage1
+     - 1.45
+     - 1.61
+     - 0.09
+     - model and extracted signal path
      - model
    * - Failed checks of the logic bench
      - 0
@@ -296,8 +311,11 @@ Characteristics
      - routed logic
      - flow
 
-Offset before trim ranged from 0.28 to 1.46 mV over the 30 samples of the whole bench, and the
-closed-loop output offset was at most 0.29 mV. The output common mode is the figure that the
+Offset before trim ranged from 0.24 to 1.39 mV over the 30 samples of the whole bench, and the
+closed-loop output offset was at most 0.27 mV. THD is set by HD3 at every corner (−98.0, −93.4 and
+−101.4 dBc nominal); mismatch brings HD2 up to −102.6 dBc over the 10 samples at tt_3v3_27c. The
+trim DAC's largest step under mismatch lies 1.9σ of its spread from the limit at ss_3v0_m20c, 2.7σ
+at tt_3v3_27c and 3.3σ at ff_3v6_85c, and the span 7σ to 9σ from its limit. The output common mode is the figure that the
 CMFB's ±0.75 V input range costs: its transconductance is about 200 µS, so the mismatch of the
 mirrors around the tail moves the outputs by about 20 mV sigma.
 
@@ -305,8 +323,11 @@ Compensation
 ------------
 
 The nulling resistor is a PMOS in deep triode whose gate follows a replica of the output device, so
-its resistance tracks 1/gm of the second stage. From the ac bench (rz_ohm, and rz_gm2, its product
-with the output device's gm), on the CI run above and the crossings table:
+its resistance tracks 1/gm of the second stage. The table gives R_z and its product with gm2 of the
+output device from the ac bench on the schematic of stage2, in the CI run of commit 69deac8 and the
+crossings table, before stage2 was drawn. On the extracted stage2 alone, biased with 10 µA a branch,
+the stage2 bench gives R_z·gm2 of 1.594, 1.761 and 1.491 (R_z of 1122, 1162 and 1140 Ω) at tt_3v3_27c,
+ss_3v0_m20c and ff_3v6_85c, in the CI run of commit 383fb86.
 
 .. list-table::
    :header-rows: 1
@@ -388,16 +409,16 @@ is limited to OUT_LOW and OUT_HIGH. The comparator samples outp − outn plus it
 edge of comp_clk.
 
 The model bench (``[[bench]] model``, bench/model.py) makes the parameters at each corner from the
-transistors, with the extracted stage1 and the schematics of the other blocks. The open-loop response
+transistors, with the extracted signal path and the schematics of the other blocks. The open-loop response
 of the ac bench gives A0 and, fitted from a decade below to twice the crossover, ω_u and ω_p2. R_z and
-gm2 come from the ac bench's probe, C_c and C_f from one capacitor of each size alone, f_cm from the
+gm2 come from the second stage alone on the bias cell's vbn, read by the stage2 bench's measure, C_c and C_f from one capacitor of each size alone, f_cm from the
 output common mode against vcm, V_u from codes 0 and 63, the slew rate from a 2 V step (I_tail is that
 rate times C_c), and the output limits from a 4 V step at the pins. C_in is then fitted so that the
 model's closed-loop response matches the transistors' from 1 MHz to the crossover. The same 1 V step,
 with 100 Ω sources and a 1 ns edge, is run on the model in Icarus and on the transistors, and the
 bench prints both settling times to 0.1 % and settle_error_pct.
 
-.. list-table:: Model parameters, written by ``make model-params`` run on commit 94b0b4d; the model bench in the CI run of commit 69deac8 gave the same settling figures
+.. list-table:: Model parameters, written by ``make model-params`` run on commit 94b0b4d, before stage2 and the feedback network were drawn; model/tatfda_model_params.svh was rewritten on commit 091c486 with both extracted, and this table has not been redrawn from it
    :header-rows: 1
 
    * - Parameter
@@ -526,10 +547,25 @@ Layout
 
 The first stage is drawn by layout/tatfda_stage1.tcl in Magic from the kit's device generators: the
 input pair as two rows, ABBA over BAAB, between dummies, the CMFB pairs alike, cascodes and loads
-mirrored about the centre line, guard rings and substrate ties. It passes the kit's DRC deck and LVS,
-and layout/rules.py measures LU.b and the wide-metal spacing on it. It measures 71 µm by 204 µm.
+mirrored about the centre line, guard rings and substrate ties. It measures 71 µm by 204 µm.
 
 .. image:: stage1_layout.png
+
+stage2 (layout/tatfda_stage2.tcl) has the two PMOS output devices and the NMOS sinks mirrored about
+the centre line with a dummy at each end, the triode nulling devices beside the replica that sets
+their gate, and the two 73 µm Miller capacitors side by side above them. It measures 150 µm by 120 µm.
+
+.. image:: stage2_layout.png
+
+The feedback network (layout/tatfda_feedback.tcl) is one row of 16 rppd segments of 2.5 kΩ in the
+order A B C D D C B A A B C D D C B A (R_in of each side, then R_f of each side), so the four
+resistors share one centroid, with two dummies at each end, a substrate ring, and C_f of each side
+above the row. It measures 62 µm by 60 µm.
+
+.. image:: feedback_layout.png
+
+Each drawn block passes the kit's DRC deck and LVS in its own configuration, and layout/rules.py
+measures LU.b and the wide-metal spacing on each.
 
 Offset and noise are stated at the amplifier's own input, as for fully differential amplifiers. At the
 IP's pins the output offset is twice the input offset (offset_out_mv), and the four 10 kΩ resistors
@@ -549,12 +585,14 @@ Notes
 Curves
 ------
 
-The curves are drawn by doc/plots.py from the runs that ``make plots`` makes with the extracted first
-stage: the ac bench at the three corners, and the model, dac and whole benches at tt_3v3_27c. The step
-is the model bench's 1 V step on the transistors and on the model, with each output's distance from
-its own final value below. The nulling resistor is the ac bench's R_z beside 1/gm2 of the output
-device at each corner. The model's settling over step amplitude and its trim search over the whole
-span are in the records on the model.
+The curves were drawn by doc/plots.py before stage2 and the feedback network were drawn, from runs
+with the first stage extracted and the other blocks as schematics, and have not been redrawn since.
+``make plots`` runs the ac and model benches at the three corners and the dac and whole benches at
+tt_3v3_27c. The step is the model bench's 1 V step on the transistors and on the model, with each
+output's distance from its own final value below. The nulling resistor is R_z beside 1/gm2 of the
+output device at each corner, which ``make plots`` now takes from the model bench's second-stage
+runs. The model's settling over step amplitude and its trim search over the whole span are in the
+records on the model.
 
 .. image:: open_loop.png
 .. image:: step.png

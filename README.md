@@ -23,75 +23,96 @@ mode to vcm, and a StrongARM comparator reads the open-loop amplifier during cal
 
 ## Results
 
-Figures are from ngspice with the kit's corner models. The first stage is simulated from its layout,
-extracted by Magic (capacitance only, through `signoff extract`); every other block is its schematic.
-signoff's table calls every row "met on the schematic", because the other blocks are schematics. The
-model's rows compare the real-number model in Icarus with those transistors, the logic's rows come
-from Icarus on the RTL and the model, and the flow's from the routed logic.
+Figures are from ngspice with the kit's corner models. stage1, stage2 and the feedback network are
+simulated from their layouts, extracted by Magic (capacitance only, through `signoff extract`); every
+other block (bias, trim DAC, switches, comparator, level shifters) is its schematic, so signoff's
+table calls every row "met on the schematic". The model's rows compare the real-number model in
+Icarus with those transistors, the logic's rows come from Icarus on the RTL and the model, and the
+flow's from the routed logic.
 
 | Figure | Limit | tt_3v3_27c | ss_3v0_m20c | ff_3v6_85c | Bench |
 |---|---|---|---|---|---|
-| DC gain | ≥ 75 dB | 102.17 | 102.33 | 100.30 | ac |
-| Unity-gain frequency | ≥ 20 MHz | 32.71 | 28.75 | 37.70 | ac |
-| Nulling resistor rz_ohm | reported | 1120 Ω | 1275 Ω | 996 Ω | ac |
-| rz_ohm × gm of the output device (rz_gm2) | reported | 1.594 | 1.682 | 1.523 | ac |
-| Phase margin, gain 1 | ≥ 55° | 105.8 | 109.0 | 102.3 | loop |
-| Common-mode loop margin (worse of rest and ±0.75 V) | ≥ 45° | 81.7 | 83.4 | 79.4 | loop |
+| DC gain | ≥ 75 dB | 102.17 | 102.33 | 100.28 | ac |
+| Unity-gain frequency | ≥ 20 MHz | 32.72 | 28.78 | 37.73 | ac |
+| Nulling resistor rz_ohm | reported | 1120 Ω | 1275 Ω | 995 Ω | ac |
+| Phase margin, gain 1 | ≥ 55° | 105.8 | 109.1 | 102.3 | loop |
+| Common-mode loop margin (worse of rest and ±0.75 V) | ≥ 45° | 81.7 | 83.4 | 79.3 | loop |
 | V-to-I loop margin | ≥ 45° | 69.8 | 71.1 | 68.1 | loop |
 | Input noise at 100 kHz, amplifier | ≤ 18 nV/√Hz | 11.14 | 10.59 | 11.84 | noise |
 | Input noise at 100 kHz, at the pins | reported | 34.49 | 33.01 | 36.27 | noise |
 | Lone rppd against √(4kTR) | 0.9 to 1.1 (project row) | 1.000 | 1.000 | 1.000 | noise |
-| Supply power | ≤ 4 mW at tt | 3.674 |  |  | power |
+| Supply power | ≤ 4 mW at tt | 3.672 |  |  | power |
 | Start-up, 1 µs ramp (100 µs ramp: 0) | ≤ 5 µs | 0.96 | 1.36 | 0.67 | startup |
-| Input offset after trim, 10 samples each | ≤ 0.5 mV | 0.124 worst | 0.144 worst | 0.130 worst | whole |
-| Input offset before trim, 10 samples each | reported | 0.30 to 1.45 | 0.28 to 1.46 | 0.32 to 1.43 | whole |
+| Input offset after trim, 10 samples each | ≤ 0.5 mV | 0.117 worst | 0.135 worst | 0.116 worst | whole |
+| Input offset before trim, 10 samples each | reported | 0.27 to 1.39 | 0.24 to 1.38 | 0.31 to 1.39 | whole |
 | Calibration time from rst_n | ≤ 16 µs | 12.63 | 12.63 | 12.63 | whole |
-| Settling of a 1 V step to 0.1 %, nominal | ≤ 500 ns | 66.0 | 100.6 | 64.0 | whole |
-| Settling to the output's own final value, 10 samples each | reported | 61.6 to 69.4 | 95.3 to 104.2 | 62.8 to 65.2 | whole |
-| Closed-loop gain error, 10 samples each | reported | −0.117 to +0.066 % | −0.118 to +0.075 % | −0.119 to +0.063 % | whole |
+| Settling of a 1 V step to 0.1 %, nominal | ≤ 500 ns | 65.6 | 100.7 | 64.9 | whole |
+| Settling to the output's own final value, 10 samples each | reported | 63.3 to 67.9 | 98.4 to 103.2 | 64.4 to 66.0 | whole |
+| Closed-loop gain error, 10 samples each | reported | −0.183 to +0.154 % | −0.196 to +0.155 % | −0.180 to +0.152 % | whole |
 | Output common mode from vcm, nominal | reported | −2.5 mV | −12.1 mV | +8.0 mV | whole |
-| Output common mode from vcm, 10 samples each | reported | −20.7 to +55.8 mV | −30.1 to +46.9 mV | −10.4 to +64.4 mV | whole |
+| Output common mode from vcm, 10 samples each | reported | −19.9 to +56.5 mV | −29.2 to +47.6 mV | −9.7 to +64.9 mV | whole |
 | Trim DAC span, each direction, nominal | ≥ 8 mV | 8.389 | 8.519 | 8.423 | dac |
 | Largest trim DAC step, nominal | ≤ 0.3 mV | 0.2666 | 0.2707 | 0.2677 | dac |
-| Trim DAC span, 10 samples each | ≥ 8 mV (project row) | 8.107 least | 8.200 least | 8.170 least | dac |
-| Largest trim DAC step, 10 samples each | ≤ 0.3 mV (project row) | 0.2892 worst | 0.2961 worst | 0.2868 worst | dac |
-| Smallest trim DAC step, 10 samples at tt | ≥ 0 mV | 0.2420 |  |  | dac |
-| PSRR at 100 kHz, 10 samples at tt | ≥ 50 dB (stretch) | 85.4 worst |  |  | psrr |
+| Trim DAC span, 10 samples each: least, and mean − limit in σ | ≥ 8 mV (project row) | 8.315, 7.1σ | 8.433, 8.0σ | 8.361, 9.2σ | dac |
+| Largest trim DAC step, 10 samples each: worst, and limit − mean in σ | ≤ 0.3 mV (project row) | 0.2912, 2.7σ | 0.2987, 1.9σ | 0.2890, 3.3σ | dac |
+| Smallest trim DAC step, 10 samples at tt | ≥ 0 mV | 0.2507 |  |  | dac |
+| THD, 3 Vpp differential at 100 kHz, nominal | ≤ −90 dBc (project row) | −98.0 | −93.4 | −101.4 | thd |
+| THD, 10 samples at tt (HD2 at most −102.6, HD3 at most −97.8) | ≤ −90 dBc (project row) | −96.7 worst |  |  | thd |
+| PSRR at 100 kHz, 10 samples at tt | ≥ 50 dB (stretch) | 83.7 worst |  |  | psrr |
 | Output swing at 3.0 V | ≥ 3 Vpp (stretch) | 3.684 | 3.489 | 3.641 | swing |
 | Start-up with the pins at 0 V until the amplifier is up | ≤ 5 µs (project row) | 0 | 0 | 0 | startup_late |
-| Settling of the 1 V step, model against transistors | ≤ 15 % | 1.78 | 1.46 | 1.19 | model |
-| Settling of the 1 V step, model and transistors | reported | 70.2 and 68.9 ns | 101.0 and 102.5 ns | 61.7 and 62.4 ns | model |
+| Settling of the 1 V step, model against transistors | ≤ 15 % | 1.45 | 1.61 | 0.09 | model |
 | Failed checks of the logic's bench around the model | 0 | 0 |  |  | logic |
 | Unknown output bits after reset in Icarus | 0 | 0 |  |  | logic |
 | Routing violations of the logic | 0 | 0 |  |  | flow |
 | Worst setup or hold slack of the logic, slow and fast corners, 5 % derate | ≥ 0 ns | 0.378 slow, 0.128 fast |  |  | flow |
 
-The nominal step settles in 64 to 101 ns. settle_ns reads the output against −1 times the change at
-the pins, so a sample whose feedback resistors leave more than 0.1 % of gain error prints the end of
-its window, 1500 ns (1 of 10 samples at tt_3v3_27c and 2 of 10 at ss_3v0_m20c); settle_final_ns
-reads the same step against the output's own final value. The settling rows are nominal. The
-output common mode under mismatch is the cost of the CMFB's ±0.75 V input range (see the design
-failures). In the known-offset case of signoff/tatfda_r1.toml (schematics, +1.26 mV on the inp
-device, tt_3v3_27c) the offset after trim is 0.067 mV.
+The trim DAC's margins under mismatch are thin: at ss_3v0_m20c the largest step of one sample of ten
+is 0.2987 mV, 1.9σ of that corner's spread from the limit. A segmented DAC that widens them to 6σ
+and more was tried and is not in the design yet, because its larger units slowed start-up (see the
+design review and the design failures). ``make record-dac`` records 30 samples a corner; it has not
+been run on this tree, so the 10 samples of CI are the only figures under mismatch.
 
-The drawn first stage (signoff/tatfda_stage1.toml) passes DRC in the kit's KLayout deck and LVS, and
-its gain-bandwidth into o1, biased with 10 µA a branch and loaded as by the second stage, is
-27.5 MHz at tt_3v3_27c, 26.8 MHz at ss_3v0_m20c and 27.2 MHz at ff_3v6_85c (at least 22 MHz). The
-layout measures 71 µm by 204 µm (14,699 µm²); doc/stage1_layout.png shows it.
+The nominal step settles in 65 to 101 ns. settle_ns reads the output against −1 times the change at
+the pins, so a sample whose feedback resistors leave more than 0.1 % of gain error prints the end of
+its window, 1500 ns; settle_final_ns reads the same step against the output's own final value. The
+settling rows are nominal. The output common mode under mismatch is the cost of the CMFB's ±0.75 V
+input range (see the design failures). THD is limited by HD3 at every corner, and mismatch brings
+HD2 up to −102.6 dBc.
+
+The drawn blocks pass DRC in the kit's KLayout deck and LVS in their own configurations, each with a
+row on that block alone from its extraction:
+
+| Block | Size | Row | tt_3v3_27c | ss_3v0_m20c | ff_3v6_85c |
+|---|---|---|---|---|---|
+| stage1 | 71 µm × 204 µm | gain-bandwidth into o1, ≥ 22 MHz | 27.53 MHz | 26.77 MHz | 27.20 MHz |
+| stage2 | 150 µm × 120 µm | R_z·gm2 of the output device, 1.25 to 2.0 | 1.594 (1122 Ω) | 1.761 (1162 Ω) | 1.491 (1140 Ω) |
+| feedback network | 62 µm × 60 µm | feedback factor at 30 MHz, 0.45 to 0.55 and within ±10° | 0.4925, −1.50° | 0.4910, −1.41° | 0.4942, −1.55° |
+
+stage1 and stage2 are biased from the bench with 10 µA a branch, so their figures follow the corner
+but not the bias cell. The feedback factor is 0.5 at every frequency while C_f equals the 0.4 pF of
+amplifier input that loads it, and the extracted wiring pulls it below that by about 1.5 %.
+doc/stage1_layout.png, doc/stage2_layout.png and doc/feedback_layout.png show the layouts.
 
 The model bench runs the same 1 V step on the model and on the transistors, from 100 Ω sources with a
 1 ns edge, at trim code 32 and without the logic, so its transistor figure is close to but not the
-whole bench's settle_final_ns. Each configuration ends in SIGNOFF PASS, and the four planted faults
-are caught: the logic's polarity slip gives 340 failed checks, the misplaced C_f 16 to 29.5 % of
-model disagreement, the swapped DAC bit a span of −0.13 mV, and the drain short an LVS mismatch.
+whole bench's settle_final_ns. It reads gm2 and R_z of the extracted stage2 on the bias cell's own
+vbn. The planted faults are caught: the logic's polarity slip by the logic bench, the C_f placed
+across R_in (in the schematic and the layout alike) by the model's agreement, the swapped DAC bit by
+the DAC span, and the drain short of stage1 by LVS.
 
-All figures are from the CI run of commit 69deac8 on 2026-12-25 (`HOME=$(mktemp -d) CI=true bash
-.ci/run` on a fresh clone, which runs `signoff run` on each configuration in `make -j4 check`, 28 min
-32 s on 8 cores). The CI run of commit 0789cdc gave the same figures. The crossings of the specification's ranges are in doc/crossings.rst, and the
-records on the model (trim search over the span, settling over amplitude) in doc/records.rst. The
-full table of every row at every corner is written by each signoff run to
-`build/signoff/tatfda/spec/table.md`. signoff/pending lists what is not met or not built, and holds no
-row now.
+All figures are from the CI run of commit 383fb86 on 2026-12-26 (`HOME=$(mktemp -d) CI=true bash
+.ci/run` on a fresh clone with the specification's folder beside it, which runs `signoff run` on each
+configuration in `make -j4 check`; exit 0 in 37 min 41 s on 8 cores, every configuration SIGNOFF
+PASS, 481 tests passed). The CI run of commit 091c486 gave the same figures for every bench but
+startup and model, where it failed. The model's agreement is 1.45, 1.61 and 0.09 % (model 69.8,
+101.1 and 62.6 ns against the transistors' 68.8, 102.7 and 62.7 ns), and the C_f planted across R_in
+gives 22.5, 29.9 and 16.0 %. The known-offset case of signoff/tatfda_r1.toml (schematics, +1.26 mV
+on the inp device, tt_3v3_27c) gives 0.067 mV after trim. The crossings of the specification's ranges are in
+doc/crossings.rst (from the tree before stage2 and the feedback network were drawn), and the records
+on the model in doc/records.rst. The full table of every row at every corner is written by each
+signoff run to `build/signoff/tatfda/spec/table.md`. signoff/pending lists what is not met or not
+built, and holds no row now.
 
 ## Use
 
@@ -114,7 +135,7 @@ row now.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/tatfda.toml | models | every locked row and the project's own rows, with stage1 extracted from its layout and the other blocks as schematics, the model, logic and flow commands, and the planted trim DAC, feedback capacitor and logic faults |
+| signoff/tatfda.toml | models | every locked row and the project's own rows, with stage1, stage2 and the feedback network extracted from their layouts and the other blocks as schematics, the model, logic and flow commands, and the planted trim DAC, feedback capacitor and logic faults |
 | signoff/tatfda_r1.toml | models | the known-offset case (+1.26 mV on the inp device), on the schematics, because the extracted stage1 splits that device into fingers under other names |
 | signoff/tatfda_stage1.toml | analog | DRC and LVS of stage1, its gain-bandwidth into o1 on the extracted netlist, and the planted layout fault |
 | signoff/tatfda_stage2.toml | analog | DRC and LVS of stage2, and R_z·gm2 of its output device on the extracted netlist |
