@@ -29,7 +29,7 @@ rtl: build/rtl/tatfda_cal.vvp
 
 layout: $(GDS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	$(MAGIC) $<
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 

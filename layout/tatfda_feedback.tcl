@@ -4,18 +4,9 @@ units microns
 cellname create tatfda_feedback
 load tatfda_feedback -silent
 
+source layout/devices.tcl
+
 # helpers
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
 
 # metal3 up to metal5, stacked on a via2
 proc via345 {x y} {
@@ -25,15 +16,6 @@ proc via345 {x y} {
     foreach cut {via3 via4} {
         rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
-}
-
-# horizontal metal2 line of width 0.6, vertical metal3 line of width 0.8
-proc hline {x1 x2 y} {
-    rect m2 [expr {min($x1, $x2)}] [expr {$y - 0.3}] [expr {max($x1, $x2)}] [expr {$y + 0.3}]
-}
-
-proc vline {x y1 y2} {
-    rect m3 [expr {$x - 0.4}] [expr {min($y1, $y2)}] [expr {$x + 0.4}] [expr {max($y1, $y2)}]
 }
 
 # kit device centred on (cx, cy)
@@ -85,12 +67,6 @@ proc ring {cx cy gw gh} {
     set parameters [dict merge $sg13g2::ruleset $types]
     box values $cx $cy $cx $cy
     sg13g2::guard_ring $gw $gh $parameters
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
 }
 
 # rppd unit segments, 2.5 kohm each

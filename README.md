@@ -174,7 +174,7 @@ built, and holds no row now.
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics and the scripts that write the two generated ones |
-| layout | the Magic scripts of the drawn blocks, the rule script and the picture script |
+| layout | the Magic scripts of the drawn blocks, the procedures they share (devices.tcl), the rule script and the picture script |
 | netlist | tatfda_amplifier.spice and tatfda_analog.spice, the SPICE above the leaves |
 | rtl | tatfda_cal.sv |
 | model | the real-number model, its per-corner table and the table's generator |
