@@ -30,7 +30,10 @@ izcn 0 jcn dc 0 ac 0
 * excitation of the v-to-i loop
 iaux 0 xamp.xtrim.vref dc 0 ac 0
 
-.nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5 v(ampp)=1.5 v(ampn)=1.5 v(xamp.o1p)={vdd-1.05} v(xamp.o1n)={vdd-1.05}
+* outputs and o1 at rest, or held apart by 1.5 V at the pins while the parameter held is 1
+.nodeset v(outp)={1.5-0.75*held} v(outn)={1.5+0.75*held} v(sump)=1.5 v(sumn)=1.5 v(ampp)=1.5 v(ampn)=1.5
+.nodeset v(xamp.o1p)={vdd-1.05-0.07*held} v(xamp.o1n)={vdd-1.05+0.07*held}
+.include bench/amplifier_nodeset.spice
 
 .include bench/op_measure.spice
 .include bench/loop_measure.spice

@@ -1,5 +1,9 @@
 * the loop bench's analyses and figures: pm_deg, cm_pm_deg and aux_pm_deg; a margin outside 0 to
 * 180 deg is a reversed loop, and a loop without a crossover gives no margin
+
+* 1 while the outputs are held apart, for the nodesets of that operating point
+.param held=0
+
 .control
 * differential loop at rest
 ac dec 20 1k 1g
@@ -52,9 +56,30 @@ if cm_rest_valid
   echo "cm_pm_rest_deg = $&cm_rest"
 end
 
+* v-to-i loop of the trim dac, at rest
+alter @izcp[acmag]=0
+alter @izcn[acmag]=0
+alter @iaux[acmag]=1e-6
+ac dec 20 1k 1g
+let t = v(xamp.xtrim.sense)/(v(xamp.xtrim.vref)-v(xamp.xtrim.sense))
+let tmag = db(t)
+let tph = 180/pi*cph(t)
+let fc_aux = -1
+let ph_aux = 0
+meas ac fc_aux when tmag=0
+meas ac ph_aux find tph when tmag=0
+let aux_pm_deg = 180+ph_aux
+if fc_aux gt 0 and aux_pm_deg gt 0 and aux_pm_deg lt 180
+  echo "aux_pm_deg = $&aux_pm_deg"
+else
+  echo "Error: the v-to-i loop has no crossover or a margin outside 0 to 180 deg"
+end
+
 * outputs held 0.75 V either side of vcm; the 100 ohm sources leave a gain of 0.99 from vdiff, and
 * o1 moves by less than 0.1 V from the state checked at rest (op1). The common mode is printed but
 * not checked, because how far it moves at this swing depends on the cmfb pairs' input range.
+alterparam held=1
+reset
 alter vdiff dc=1.5
 op
 let held_dm_error = abs(v(outp)-v(outn)+1.485)
@@ -68,9 +93,9 @@ else
   quit 1
 end
 
-* common-mode loop with the outputs held
-alter @izcp[acmag]=0
-alter @izcn[acmag]=0
+* common-mode loop with the outputs held; reset put back every excitation of the deck
+alter @vzdp[acmag]=0
+alter @vzdn[acmag]=0
 alter @vzcp[acmag]=1
 alter @vzcn[acmag]=1
 ac dec 20 1k 1g
@@ -79,8 +104,8 @@ alter @vzcn[acmag]=0
 alter @izcp[acmag]=1
 alter @izcn[acmag]=1
 ac dec 20 1k 1g
-let tv = -(ac5.v(jcp)+ac5.v(jcn))/(ac5.v(senp)+ac5.v(senn))
-let ti = -(ac6.i(vmcp)+ac6.i(vmcn))/(ac6.i(vzcp)+ac6.i(vzcn))
+let tv = -(ac6.v(jcp)+ac6.v(jcn))/(ac6.v(senp)+ac6.v(senn))
+let ti = -(ac7.i(vmcp)+ac7.i(vmcn))/(ac7.i(vzcp)+ac7.i(vzcn))
 let t = (tv*ti-1)/(tv+ti+2)
 let tmag = db(t)
 let tph = 180/pi*cph(t)
@@ -102,24 +127,5 @@ else
   echo "Error: the common-mode loop has no crossover or a margin outside 0 to 180 deg"
 end
 
-* v-to-i loop of the trim dac, at rest
-alter vdiff dc=0
-alter @izcp[acmag]=0
-alter @izcn[acmag]=0
-alter @iaux[acmag]=1e-6
-ac dec 20 1k 1g
-let t = v(xamp.xtrim.sense)/(v(xamp.xtrim.vref)-v(xamp.xtrim.sense))
-let tmag = db(t)
-let tph = 180/pi*cph(t)
-let fc_aux = -1
-let ph_aux = 0
-meas ac fc_aux when tmag=0
-meas ac ph_aux find tph when tmag=0
-let aux_pm_deg = 180+ph_aux
-if fc_aux gt 0 and aux_pm_deg gt 0 and aux_pm_deg lt 180
-  echo "aux_pm_deg = $&aux_pm_deg"
-else
-  echo "Error: the v-to-i loop has no crossover or a margin outside 0 to 180 deg"
-end
 rusage time
 .endc

@@ -25,7 +25,8 @@ irt 0 rtop dc 0 ac 1
 btemp tcelsius 0 v=temper
 
 .options sparse
-.nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5 v(ampp)=1.5 v(ampn)=1.5
+.nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5 v(ampp)=1.5 v(ampn)=1.5 v(xamp.o1p)={vdd-1.05} v(xamp.o1n)={vdd-1.05}
+.include bench/amplifier_nodeset.spice
 
 .include bench/op_measure.spice
 .include bench/noise_measure.spice

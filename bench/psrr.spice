@@ -11,6 +11,7 @@ xamp avdd 0 dvdd sump sumn outp outn outp outn vcm
 * a time step too small
 .options rshunt=1e12
 .nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5 v(xamp.o1p)={vdd-1.05} v(xamp.o1n)={vdd-1.05}
+.include bench/amplifier_nodeset.spice
 
 .include bench/op_measure.spice
 .include bench/psrr_measure.spice

@@ -8,6 +8,7 @@ xamp avdd 0 dvdd sump sumn outp outn outp outn vcm
 + 0 avdd 0 avdd 0 avdd 0 avdd 0 avdd avdd 0 0 avdd 0 avdd bias_ok tatfda_amplifier
 
 .nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5 v(xamp.o1p)={vdd-1.05} v(xamp.o1n)={vdd-1.05}
+.include bench/amplifier_nodeset.spice
 
 * the gain is read to 0.1 % from 20 mV steps, which needs tighter tolerances than the default
 .options reltol=1e-6 vntol=1e-8

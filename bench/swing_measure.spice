@@ -2,9 +2,11 @@
 * incremental gain is within 0.1 % of its first value and the common mode within 15 mV of its own
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vcm)
-* from mid-scale outward, once each way, so every point starts from the one before
-dc vdiff 0 4 0.02
-dc vdiff 0 -4 -0.02
+* from mid-scale outward, once each way, so every point starts from the one before. 2.5 V each
+* way spans 5 Vpp, more than a 3.0 V supply can swing; past it the outputs sit on the rails,
+* where newton's iterations fail and ngspice falls back to a transient operating point.
+dc vdiff 0 2.5 0.02
+dc vdiff 0 -2.5 -0.02
 set edges = ( )
 foreach sweep dc1 dc2
   setplot $sweep
@@ -26,10 +28,18 @@ foreach sweep dc1 dc2
     end
   end
   let edge = vod[last]
+  if last ge n-2
+    let edge = 0
+    set ended = 1
+  end
   set edges = ( $edges "$&edge" )
 end
 setplot const
-let swing_vpp = abs($edges[1]-$edges[2])
-echo "swing_vpp = $&swing_vpp"
+if $?ended
+  echo "Error: the output kept its gain and common mode to the end of the sweep, so no edge was found"
+else
+  let swing_vpp = abs($edges[1]-$edges[2])
+  echo "swing_vpp = $&swing_vpp"
+end
 rusage time
 .endc

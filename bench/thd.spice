@@ -12,6 +12,7 @@ xamp avdd 0 dvdd sump sumn outp outn outp outn vcm
 * time step too small once the wire loads of stage2 and the feedback network left their schematics
 .options rshunt=1e12
 .nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5 v(xamp.o1p)={vdd-1.05} v(xamp.o1n)={vdd-1.05}
+.include bench/amplifier_nodeset.spice
 
 .include bench/op_measure.spice
 .include bench/thd_measure.spice

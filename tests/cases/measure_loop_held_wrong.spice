@@ -1,6 +1,6 @@
 loop measure on known loops: the outputs stay at vcm when the pins are held apart
-* as the two-pole case with outputs that do not follow vdiff, a wrong held state, so the
-* differential margin and the common-mode margin at rest come out and nothing after them
+* as the two-pole case with outputs that do not follow vdiff, a wrong held state, so the margins
+* at rest come out, the v-to-i loop's among them, and nothing after the held state
 .subckt standin_trim gnd
 rref vref gnd 1meg
 gaux1 gnd a1 vref sense 1m

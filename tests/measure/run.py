@@ -57,7 +57,7 @@ CASES = {
     "measure_loop_no_aux.spice": {"pm_deg": (51.90, 0.1), "cm_pm_deg": (49.57, 0.1), "aux_pm_deg": None},
     "measure_loop_held_wrong.spice": {
         "pm_deg": (51.90, 0.1), "cm_pm_rest_deg": (67.64, 0.1), "cm_pm_swing_deg": None, "cm_pm_deg": None,
-        "aux_pm_deg": None, "Error": "the held operating point is not",
+        "aux_pm_deg": (72.98, 0.1), "Error": "the held operating point is not",
     },
     "measure_loop_wrong_state.spice": {
         "pm_deg": None, "cm_pm_deg": None, "aux_pm_deg": None, "Error": WRONG_STATE,
@@ -86,6 +86,7 @@ CASES = {
     "measure_psrr_wrong_state.spice": {"psrr_db": None, "Error": WRONG_STATE},
     "measure_swing_state_checked.spice": {"swing_vpp": (1.32, 0.05)},
     "measure_swing_wrong_state.spice": {"swing_vpp": None, "Error": WRONG_STATE},
+    "measure_swing_no_edge.spice": {"swing_vpp": None, "Error": "the output kept its gain"},
     "measure_stage2_known.spice": {"gm2_ms": (1.5, 1e-4), "rz_ohm": (1200.0, 0.1), "rz_gm2": (1.8, 1e-4)},
     "measure_stage2_reversed.spice": {"gm2_ms": None, "rz_gm2": None, "Error": "gm2 -0.0015 S"},
     "measure_stage2_cc_shorted.spice": {"gm2_ms": None, "rz_ohm": None, "rz_gm2": None, "Error": "gm2 "},
