@@ -92,14 +92,16 @@ CASES = {
     "measure_stage2_cc_shorted.spice": {"gm2_ms": None, "rz_ohm": None, "rz_gm2": None, "Error": "gm2 "},
     "measure_stage2_wrong_state.spice": {"gm2_ms": None, "rz_gm2": None, "Error": "wrong operating point"},
     "measure_feedback_p_high.spice": {
-        "beta_mag": (0.46655, 2e-4), "beta_phase_deg": (-20.703, 0.02), "gain_ratio": (1.005, 1e-4),
-        "pn_balance_pct": (1.0, 1e-3),
+        "beta_mag": (0.46655, 2e-4), "beta_phase_deg": (-20.703, 0.02), "beta_error": (0.3535, 3e-4),
+        "gain_ratio": (1.005, 1e-4), "pn_balance_pct": (1.0, 1e-3),
     },
     "measure_feedback_n_high.spice": {
-        "beta_mag": (0.46655, 2e-4), "beta_phase_deg": (-20.703, 0.02), "gain_ratio": (1.005, 1e-4),
-        "pn_balance_pct": (-0.990, 1e-3),
+        "beta_mag": (0.46655, 2e-4), "beta_phase_deg": (-20.703, 0.02), "beta_error": (0.3535, 3e-4),
+        "gain_ratio": (1.005, 1e-4), "pn_balance_pct": (-0.990, 1e-3),
     },
-    "measure_feedback_open.spice": {"beta_mag": None, "beta_phase_deg": None, "Error": "no feedback factor"},
+    "measure_feedback_open.spice": {
+        "beta_mag": None, "beta_phase_deg": None, "beta_error": None, "Error": "no feedback factor",
+    },
     "measure_thd_known.spice": {"thd_dbc": (-79.586, 0.02), "hd2_dbc": (-80.0, 0.02), "hd3_dbc": (-90.0, 0.02)},
     "measure_thd_swapped.spice": {"thd_dbc": (-79.586, 0.02), "hd2_dbc": (-90.0, 0.02), "hd3_dbc": (-80.0, 0.02)},
     "measure_thd_no_output.spice": {
