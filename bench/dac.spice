@@ -37,10 +37,11 @@ rbb3 tb3 b3b 100
 rbb4 tb4 b4b 100
 rbb5 tb5 b5b 100
 
-* a 1 Tohm shunt on every node and 500 newton iterations at the first operating point and at each
-* code: without them the dc sweep stopped with a time step too small in some mismatch samples
-.options rshunt=1e12 itl1=500 itl2=500
+* a 1 Tohm shunt on every node: without it newton's iterations at some codes of some mismatch
+* samples failed, and ngspice fell back to gmin stepping and then to a transient operating point
+.options rshunt=1e12
 .nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5 v(xamp.o1p)={vdd-1.05} v(xamp.o1n)={vdd-1.05}
+.include bench/amplifier_nodeset.spice
 
 .include bench/dac_measure.spice
 
