@@ -2,7 +2,7 @@
 .include netlist/tatfda_analog.spice
 .include bench/tatfda_logic.spice
 
-.param tramp=1u tstep=18u tback=19.5u treset=20.5u tend=23u
+.param tramp=1u tstep=14.5u tback=16u treset=16.5u tend=18u
 vavdd avdd 0 pwl(0 0 {tramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
 vvcm vcmsrc 0 1.5
@@ -27,4 +27,8 @@ xlogic clk rst_n bias_ok dout trim0 trim1 trim2 trim3 trim4 trim5 cal s_rst shif
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-.options method=gear reltol=1e-4
+* charge tolerance 0.3 pC: at the default 10 fC the time step stayed near 10 ps through each edge of
+* the logic's buffers, the level shifters and the comparator, whose nodes carry a few fC; the loads
+* and the miller capacitors hold more than 1 pC, so reltol still sets their error; at 1 pC the
+* settling time moved by more than 1 %
+.options method=gear reltol=1e-4 chgtol=3e-13
