@@ -1,12 +1,21 @@
 Crossings
 =========
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's
-ranges that the three signoff corners leave out. The first stage is the extracted layout and every
-other block its schematic, with the nominal devices. The runs were made with
-``signoff sim build/crossings.toml ac loop noise dac whole --corner ...`` and ``signoff sim
-build/crossings.toml startup --at ramp_us=1 ...`` on the tree of 2026-12-25 that added this table,
-where build/crossings.toml is signoff/tatfda.toml with the five corners below added.
+Each bench's shortest case was run once, outside CI, at the crossings of the specification's ranges
+that the three signoff corners leave out, and at ss, 2.97 V, −20 °C, 1 % under the supply range. The
+signal path is drawn: stage1, stage2 and the feedback network are extracted from their layouts, and
+every other block is its schematic, with nominal devices. The runs were made on commit baf292d with
+
+.. code-block:: sh
+
+   signoff sim build/crossings.toml ac loop noise dac swing psrr thd startup_late whole model power \
+     --corner ss_3v0_85c,ff_3v6_m20c,ff_3v0_85c,ff_wcs_3v3_27c,ss_bcs_3v3_27c,ss_2v97_m20c --samples 0
+   signoff sim build/crossings.toml startup --at ramp_us=1 --corner ... --samples 0
+
+and with the stage1, stage2 and feedback benches of their own configurations at the same corners.
+build/crossings.toml is signoff/tatfda.toml with the six corners below added, and each drawn block's
+configuration was extended the same way. No operating point of any run came from ngspice's transient
+fallback.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -47,6 +56,12 @@ where build/crossings.toml is signoff/tatfda.toml with the five corners below ad
      - 27 °C
      - bcs
      - 1.2 V
+   * - ss_2v97_m20c
+     - ss
+     - 2.97 V
+     - −20 °C
+     - wcs
+     - 1.08 V
 
 .. list-table:: Results
    :header-rows: 1
@@ -58,12 +73,14 @@ where build/crossings.toml is signoff/tatfda.toml with the five corners below ad
      - ff_3v0_85c
      - ff_wcs_3v3_27c
      - ss_bcs_3v3_27c
+     - ss_2v97_m20c
    * - DC gain (dB)
      - ≥ 75
-     - 100.5
-     - 102.8
-     - 98.3
-     - 101.4
+     - 100.4
+     - 102.6
+     - 98.1
+     - 101.1
+     - 102.1
      - 102.2
    * - Unity-gain frequency (MHz)
      - ≥ 20
@@ -72,48 +89,47 @@ where build/crossings.toml is signoff/tatfda.toml with the five corners below ad
      - 38.0
      - 27.2
      - 40.5
+     - 28.9
    * - Phase margin at gain 1 (°)
      - ≥ 55
      - 106.5
      - 105.9
-     - 103.1
-     - 106.3
+     - 103.0
+     - 106.4
      - 105.6
+     - 109.2
    * - Common-mode loop margin (°)
      - ≥ 45
      - 82.6
      - 80.4
      - 79.6
      - 82.7
-     - 80.2
+     - 80.1
+     - 83.4
    * - V-to-I loop margin (°)
      - ≥ 45
      - 72.3
-     - 66.9
+     - 66.8
      - 68.1
      - 70.9
      - 68.5
+     - 71.1
    * - rz_ohm (Ω)
      - reported
-     - 1295
+     - 1294
      - 988
-     - 1041
+     - 1040
      - 1165
      - 1084
-   * - rz_gm2
-     - reported
-     - 1.60
-     - 1.63
-     - 1.57
-     - 1.57
-     - 1.64
+     - 1282
    * - Input noise at 100 kHz (nV/√Hz)
      - ≤ 18
-     - 12.9
-     - 9.7
-     - 11.9
-     - 10.9
-     - 11.4
+     - 12.91
+     - 9.67
+     - 11.86
+     - 10.89
+     - 11.41
+     - 10.59
    * - Lone rppd against √(4kTR)
      - 0.9 to 1.1
      - 1.000
@@ -121,27 +137,47 @@ where build/crossings.toml is signoff/tatfda.toml with the five corners below ad
      - 1.000
      - 1.000
      - 1.000
-   * - Trim DAC span (mV)
-     - ≥ 8
-     - 8.73
-     - 8.31
-     - 8.66
-     - 8.37
-     - 8.67
-   * - Largest trim DAC step (mV)
-     - ≤ 0.3
-     - 0.277
-     - 0.264
-     - 0.275
-     - 0.266
-     - 0.275
+     - 1.000
+   * - Supply power (mW)
+     - ≤ 4 at tt
+     - 3.292
+     - 4.256
+     - 4.344
+     - 3.172
+     - 4.322
+     - 2.534
    * - Start-up after a 1 µs ramp (µs)
      - ≤ 5
      - 1.31
      - 0.68
-     - 0.83
+     - 0.84
      - 0.91
      - 1.02
+     - 1.38
+   * - Start-up with the pins at 0 V (µs)
+     - ≤ 5
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - Trim DAC span (mV)
+     - ≥ 8
+     - 8.621
+     - 8.213
+     - 8.551
+     - 8.270
+     - 8.559
+     - 8.534
+   * - Largest trim DAC step (mV)
+     - ≤ 0.3
+     - 0.2739
+     - 0.2610
+     - 0.2716
+     - 0.2628
+     - 0.2719
+     - 0.2712
    * - Calibration time (µs)
      - ≤ 16
      - 12.63
@@ -149,20 +185,23 @@ where build/crossings.toml is signoff/tatfda.toml with the five corners below ad
      - 12.63
      - 12.63
      - 12.63
+     - 12.63
    * - Input offset after trim (mV)
      - ≤ 0.5
-     - 0.138
+     - 0.136
+     - 0.129
+     - 0.135
      - 0.131
-     - 0.137
-     - 0.132
-     - 0.137
+     - 0.135
+     - 0.135
    * - Settling of a 1 V step to 0.1 % (ns)
      - ≤ 500
      - 99.5
-     - 65.7
-     - 62.1
-     - 85.4
-     - 51.3
+     - 67.0
+     - 62.9
+     - 84.2
+     - 50.4
+     - 100.9
    * - Output common mode from vcm (mV)
      - reported
      - −4.4
@@ -170,8 +209,71 @@ where build/crossings.toml is signoff/tatfda.toml with the five corners below ad
      - +5.5
      - +6.7
      - −13.3
+     - −12.2
+   * - THD at 100 kHz, 3 Vpp (dBc)
+     - ≤ −90
+     - −95.0
+     - −100.1
+     - −98.7
+     - −96.6
+     - −99.4
+     - −93.2
+   * - PSRR at 100 kHz (dB)
+     - ≥ 50 (stretch)
+     - 105.7
+     - 104.5
+     - 106.5
+     - 106.1
+     - 105.5
+     - 102.6
+   * - Output swing at 3.0 V (Vpp)
+     - ≥ 3 (stretch)
+     - 3.331
+     - 3.917
+     - 3.641
+     - 4.083
+     - 3.166
+     - 3.489
+   * - Model against transistors, settling (%)
+     - ≤ 15
+     - 9.56
+     - 18.23
+     - no figure
+     - 6.11
+     - 10.78
+     - 1.45
+   * - stage1 alone, gain-bandwidth into o1 (MHz)
+     - ≥ 22
+     - 22.21
+     - 33.38
+     - 27.16
+     - 25.68
+     - 29.76
+     - 26.77
+   * - stage2 alone, R_z·gm2
+     - 1.25 to 2.0
+     - 1.603
+     - 1.628
+     - 1.526
+     - 1.580
+     - 1.613
+     - 1.787
+   * - Feedback network alone, |β/0.5 − 1| at 30 MHz
+     - ≤ 0.1
+     - 0.0305
+     - 0.0290
+     - 0.0293
+     - 0.0303
+     - 0.0291
+     - 0.0302
 
-Every block works at every crossing and no row is missed there, so no configuration of crossings is
-kept. The trim DAC's span is least at fast and cold (8.31 mV), where V_u sits 2 % below its typical
-value, and its step is largest at slow and hot (0.277 mV); these two ends bound the window that the
-mismatch samples have to fit in.
+Every transistor bench gives its figures at every crossing and meets its rows there, thd at ff, 3.6 V,
+−20 °C among them (−100.1 dBc), where the former benches found no operating point. The power row
+holds at the typical corner only; at the fast and the cold crossings the supply current rises with
+the bias, up to 4.34 mW at ff, 3.0 V, 85 °C. stage1's gain-bandwidth is least at slow and hot,
+22.21 MHz against 22, and the swing at 3.0 V least with slow MOS and fast resistors (3.17 Vpp).
+
+The model misses its row at two crossings. At ff, 3.6 V, −20 °C it settles in 53.1 ns against the
+transistors' 64.9 ns, 18.2 % apart, and at ff, 3.0 V, 85 °C the model bench gives no figure, because
+its closed-loop deck, which takes every operating point from a transient, stopped with a time step
+too small at the operating point of the closed-loop response and of the step. Both stand in signoff/pending; at the three signoff corners the model agrees within 1.7 %.

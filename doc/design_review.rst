@@ -6,8 +6,10 @@ requirements and the plan. They worked cases by hand with the kit's model parame
 of the plan added cases 7 to 9, and a review of the first landing, which read the netlists, benches
 and waveforms and reran them from a fresh clone, added L1 to L5. A review of the third landing, rerun
 from a fresh clone with cases of its own, added M1 to M3, and a review of the plan beyond the
-specification (power-down and chopping) added N1 to N5. The table keeps each finding, its failing
-case, the fix, and the test or run that covers it.
+specification (power-down and chopping) added N1 to N5. A review of the fourth landing, rerun from a
+fresh clone with cases of its own, added P1 to P7, of which P1, P3, P6 and P7 are closed here and the
+trim DAC's (P2, P4) and the start-up's (P5) come with the segmented DAC. The table keeps each finding,
+its failing case, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +220,41 @@ case, the fix, and the test or run that covers it.
        the divider opened.
      - To come with the power-down mode: the row sums avdd, dvdd and the vcm pin from the transistor
        bench, plus the logic's power-down current from report_power on the routed logic.
+   * - P1
+     - CI of commit 16ef519 took 73 min 54 s and 514 CPU-minutes on an 8-core machine, most of it in
+       the 33 whole runs (14,980 s of analysis), the 33 dac runs (8,242 s), the 13 thd runs and the 3
+       loop runs. Six benches reached their operating point only through ngspice's transient fallback,
+       and power-down and chopping would add about 200 CPU-minutes.
+     - serious
+     - Node sets for every inner node of the amplifier, from the loop bench's operating point at
+       tt_3v3_27c, let ngspice's own operating point converge, so the loop bench no longer repeats the
+       fallback for each of its analyses. The dac bench lost its 500-iteration limit, which sent a
+       failing code through gmin stepping to the fallback. The whole bench ends 4.4 µs after
+       calibration instead of 9.4 µs, and integrates with a charge tolerance of 0.3 pC.
+     - doc/benchmarks.rst: the four costly benches before and after at ss_3v0_m20c on one machine, the
+       figures of old and new at each corner, and the CPU time of the CI run.
+   * - P3
+     - signoff/tatfda_feedback.toml held two rows on the feedback network, the magnitude and the
+       phase of β at 30 MHz.
+     - minor
+     - One row, |β/0.5 − 1| at 30 MHz at most 0.1, which bounds the magnitude within 10 % and the
+       phase within 5.7°.
+     - Row ``feedback_beta``: 0.029 to 0.030 on the extracted network at the three corners, and the
+       planted C_f across R_in gives 0.29 to 0.36.
+   * - P6
+     - At ff, 3.6 V, −20 °C the thd bench found no operating point (gmin stepping, source stepping and
+       the transient fallback all stopped with a time step too small at outn).
+     - moderate
+     - The node sets of P1.
+     - The crossings table in doc/crossings.rst, thd among its benches: −100.1 dBc at that crossing.
+   * - P7
+     - thd_mismatch drew its 10 samples at tt_3v3_27c, where the worst was −96.7 dBc, while a draw
+       with other seeds at ss_3v0_m20c reached −90.45 dBc in one of 10 samples.
+     - moderate
+     - The row draws its samples at ss_3v0_m20c too. More loop gain at 100 kHz is the lasting fix and
+       is planned after the two modes.
+     - Row ``thd_mismatch`` at tt_3v3_27c and ss_3v0_m20c, 10 samples each. At ss_3v0_m20c the worst sample gave −91.40 dBc
+       (``signoff sim`` of the thd bench on commit baf292d), met, with 1.4 dB left.
 
 Planted faults
 --------------
@@ -238,7 +275,8 @@ project, and must turn the named row from met to failed.
    * - tests/faults/feedback_cap_on_input.patch
      - The p side's C_f is drawn across R_in instead of R_f. It moves the model's fitted summing-node
        capacitance (0.82 to 0.30 pF at tt_3v3_27c) and its settling time.
-     - Row ``model_agreement`` (model bench), 22.4 % at tt_3v3_27c
+     - Row ``model_agreement`` (model bench), 22.4 % at tt_3v3_27c, and row ``feedback_beta`` of
+       signoff/tatfda_feedback.toml, 0.29 to 0.36
    * - tests/faults/stage1_drain_short.patch
      - The drains of the inn units of the drawn input pair also get vias onto the inp units' drain
        bus, which shorts the two drains.

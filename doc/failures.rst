@@ -232,3 +232,45 @@ With the feedback network extracted and C_f planted across R_in, the model bench
 operating point at tt_3v3_27c stopped with a time step too small, so the fault gave no figure instead
 of a missed row. Its fallback transient now takes steps of 100 ns instead of 1 µs; the fault then
 gives 16.0 to 29.9 % and the design 0.09 to 1.61 %.
+
+Operating points through the transient fallback
+-----------------------------------------------
+With the drawn signal path, ngspice's gmin and source stepping failed on the closed-loop amplifier in
+the loop, noise, dac, psrr, swing and thd benches, and each operating point came from the transient
+fallback. Since every AC and noise analysis repeats its operating point, the loop bench ran the
+fallback nine times and took 216 s at tt_3v3_27c. The node sets of the outputs, the summing nodes and
+o1 were not enough, and subsets of the inner nodes were not either. Node sets for every inner node of
+the amplifier, taken from the loop bench's operating point at tt_3v3_27c and written from vdd where
+the node follows avdd, let newton's iterations converge at every corner, crossing and mismatch sample
+that was run, and the loop bench now takes 3 s.
+
+Held state of the loop bench without an operating point
+-------------------------------------------------------
+The loop bench reads the common-mode loop a second time with the outputs held 0.75 V either side of
+vcm. From the node sets of the state at rest that operating point still fell back to a transient,
+and finer gmin or source stepping did not help. The outputs' and o1's node sets now follow a
+parameter, held, which the bench raises before it resets the circuit for that state; o1 moves by
+0.07 V either way in it.
+
+Swing sweep onto the rails
+--------------------------
+The swing bench swept the pins to ±4 V at a 3.0 V supply. Past about 2.7 V the outputs sit on the rails,
+newton's iterations fail there, and each such sweep fell back to a transient operating point. The
+sweeps now end at ±2.5 V, 5 Vpp, which a 3.0 V supply cannot swing, and the measure gives an error
+instead of a swing when no edge is found inside the sweep.
+
+Code sweep slowed by its iteration limit
+----------------------------------------
+With the node sets in place, the dac bench's sweep still failed at code index 48 at tt_3v3_27c, and
+in three mismatch samples it fell back to transient operating points. The 500 newton iterations that
+the bench allowed at each code were the cause: without that limit no code failed, and the 1 TΩ shunt
+alone removed the fallbacks from all 33 runs of the dac rows.
+
+Charge tolerance that moved the settling time
+---------------------------------------------
+The whole bench spends most of its time on the edges of the logic's buffers, the level shifters and
+the comparator, whose nodes carry a few fC and hold the time step near 10 ps at the default charge
+tolerance of 10 fC. At 1 pC the bench ran 2.4 times faster, but the settling time moved by up to
+1.4 % and the nominal run at ss_3v0_m20c ended on the other side of the search's last decision,
+which sits exactly on a threshold there. At 0.3 pC, with the 5 ns step limit kept, the bench takes
+about half the newton iterations of the former one and every figure agrees with it within 0.8 %.
