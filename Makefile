@@ -131,7 +131,7 @@ record-search: rtl
 	  grep -E '^(sweep|search|miss):' build/record/search_$$corner.log; \
 	done
 
-# the dac bench with 30 mismatch samples at each corner, 93 runs of 1 to 4 CPU minutes, and its summary
+# the dac bench with 30 mismatch samples at each corner, 93 runs of 3 to 30 CPU seconds, and its summary
 record-dac: netlist layout
 	signoff sim signoff/tatfda.toml dac --samples 30 -j $(JOBS) --out build/record/dac
 	python3 bench/record_dac.py build/record/dac/spec/values.csv signoff/tatfda.limits.toml

@@ -2,9 +2,10 @@
 * incremental gain is within 0.1 % of its first value and the common mode within 15 mV of its own
 .control
 save v(outp) v(outn) v(inp) v(inn) v(vcm)
-* from mid-scale outward, once each way, so every point starts from the one before. 2.5 V each
-* way spans 5 Vpp, more than a 3.0 V supply can swing; past it the outputs sit on the rails,
-* where newton's iterations fail and ngspice falls back to a transient operating point.
+* from mid-scale outward, once each way, so every point starts from the one before. The sweeps end
+* at 2.5 V each way, 5 Vpp, well past the edges of 3.2 to 4.1 Vpp that every corner and crossing
+* shows, because further out the outputs sit on the rails, where newton's iterations fail and
+* ngspice falls back to a transient operating point.
 dc vdiff 0 2.5 0.02
 dc vdiff 0 -2.5 -0.02
 set edges = ( )

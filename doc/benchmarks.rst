@@ -1,113 +1,264 @@
 Benchmarks
 ==========
 
-Analysis time of one run of each bench at tt_3v3_27c, as ngspice's ``rusage time`` prints it in
-signoff's run logs (build/signoff/tatfda/spec/BENCH/RUN/run.log) of the CI run of commit 9513ba2 on
-2026-12-25. Each run is one ngspice process on one thread, with the first stage extracted from its
-layout, and the runs shared the machine's 8 cores with each other.
+The cost of a bench is the analysis time that ngspice's ``rusage time`` prints at the end of each
+run (build/signoff/NAME/spec/BENCH/RUN/run.log), which is the run's CPU time on one thread. All runs
+below were made on one machine: 8 cores of an AMD EPYC at 2.6 GHz under KVM, 32 MiB of shared L3.
+Runs that share the machine slow each other, so the two sides of each bench comparison ran at the
+same time, under the same load, and the two CI runs one after the other on the otherwise idle
+machine. Newton iteration counts, which ``rusage all`` prints, do not depend on the load.
+
+Before and after
+----------------
+
+The four costly benches of commit 16ef519 and of commit d4e5af5, at ss_3v0_m20c. whole, loop and
+thd ran as ``signoff sim signoff/tatfda.toml whole loop thd --corner ss_3v0_m20c --samples 0 -j 3``
+in each tree, both trees side by side (6 runs at once), and dac as ``signoff sim
+signoff/tatfda.toml dac --corner ss_3v0_m20c --samples 2 -j 3``, likewise.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Run
-     - Seconds
-     - Runs in a full signoff run
-   * - ac
-     - tt_3v3_27c
-     - 9
-     - 3
+     - 16ef519 (s)
+     - d4e5af5 (s)
+     - Ratio
+   * - whole
+     - ss_3v0_m20c
+     - 227.2
+     - 125.7
+     - 0.55
    * - loop
-     - tt_3v3_27c
-     - 123
-     - 3
-   * - noise
-     - tt_3v3_27c
-     - 32
-     - 3
-   * - power
-     - tt_3v3_27c
-     - 11
-     - 1
-   * - startup
-     - tt_3v3_27c, ramp_us = 1
-     - 14
-     - 6
-   * - startup
-     - tt_3v3_27c, ramp_us = 100
-     - 106
-     - (of the 6)
-   * - startup_late
-     - tt_3v3_27c
-     - 37
-     - 3
-   * - dac
-     - tt_3v3_27c
-     - 61
-     - 3 + 30 samples, and 3 for the planted fault
-   * - dac
-     - tt_3v3_27c, sample 1
-     - 122
-     - (of the 30)
-   * - whole
-     - tt_3v3_27c
-     - 145
-     - 3 + 30 samples
-   * - whole
      - ss_3v0_m20c
-     - 188
-     - (of the 3)
-   * - whole_r1
-     - tt_3v3_27c
-     - 120
-     - 1, in signoff/tatfda_r1.toml
+     - 132.5
+     - 2.2
+     - 0.017
+   * - thd
+     - ss_3v0_m20c
+     - 49.3
+     - 21.2
+     - 0.43
+   * - dac
+     - ss_3v0_m20c, sample 1
+     - 118.3
+     - 8.7
+     - 0.074
+   * - dac
+     - ss_3v0_m20c, nominal
+     - 90.4
+     - 9.5
+     - 0.11
+
+The loop bench of 16ef519 ran ngspice's transient fallback for each of its nine operating points, and
+the thd bench for its two. The dac bench's sample 1 also fell back once. The whole bench is half as
+costly for two reasons: it ends 4.4 µs after calibration instead of 9.4 µs, and it integrates with a
+charge tolerance of 0.3 pC, which frees the time step on the edges of the logic's buffers, the level
+shifters and the comparator. At tt_3v3_27c, with ``rusage all`` and both runs side by side, the
+shorter run alone took the bench from 40,426 Newton iterations to 37,475, and the charge tolerance
+then to 21,687; the step limit stays at 5 ns.
+
+Figures of the changed benches
+------------------------------
+
+Each changed bench was run with the old and the new deck at each corner, and the mismatch benches
+with their samples too. The old runs are those of commit 16ef519 in ``signoff sim`` at the three
+corners with ``--samples 0``, with ``--samples 10`` for dac and whole, and in
+signoff/tatfda_r1.toml for whole_r1. The table gives the largest difference over those runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Runs compared
+     - Largest difference of a figure that a row reads
+   * - loop
+     - node sets, held state through a parameter
+     - 3 corners
+     - 0.001 % (pm_deg, cm_pm_deg, aux_pm_deg)
+   * - noise, psrr
+     - node sets
+     - 3 corners
+     - 0.001 % (noise_nv, psrr_db); rppd_noise_ratio unchanged
    * - swing
-     - tt_3v3_27c, vdd = 3.0
-     - 89
+     - node sets, sweeps end at ±2.5 V
+     - 3 corners
+     - none (swing_vpp equal to 6 digits)
+   * - thd
+     - node sets
+     - 3 corners
+     - 0.0002 dB (thd_dbc)
+   * - dac
+     - node sets, no iteration limit
+     - 3 corners and 30 samples
+     - 0.00018 mV in step_mv (0.07 %), 0.00038 mV in span_mv
+   * - whole
+     - shorter run, charge tolerance 0.3 pC
+     - 3 corners and 30 samples
+     - offset_mv and offset_untrimmed_mv 0.00002 mV, every trim code the same; cal_us equal;
+       settle_ns 0.74 % (ff_3v6_85c), vocm_error_mv 0.024 %
+   * - whole_r1
+     - as whole
+     - tt_3v3_27c
+     - offset_mv 0.000004 mV
+
+Two figures of the whole bench that no row reads moved more. The settling times of the mismatch
+samples, which are reported only, moved by up to 1.6 %, and one sample at ff_3v6_85c, whose gain
+error lies at the 0.1 % that settle_ns needs, went from the end of its window (1500 ns) to 40.8 ns.
+Neither deck gives the settling time to better than a few percent: with a 2 ns step limit and the
+default charge tolerance, the nominal run at ff_3v6_85c settles in 63.2 ns, against 64.9 ns from the
+old deck and 65.4 ns from the new one.
+
+A full signoff run
+------------------
+
+Both commits' CI was run on the same machine, one after the other with nothing else running:
+``HOME=$(mktemp -d) CI=true bash .ci/run`` on a fresh clone with the specification's folder beside it.
+The table counts the runs of each transistor bench in the full signoff run that CI makes, planted
+faults included, with the sum of their analysis times and the number of operating points that came
+from ngspice's transient fallback. The stage1, stage2 and feedback benches print no analysis time
+and take a few seconds; logic and flow run no ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs, 16ef519
+     - Seconds, 16ef519
+     - Runs, d4e5af5
+     - Seconds, d4e5af5
+     - Fallbacks, 16ef519
+     - Fallbacks, d4e5af5
+   * - whole
+     - 33
+     - 7,859
+     - 33
+     - 3,868
+     - 0
+     - 0
+   * - dac
+     - 33
+     - 4,565
+     - 33
+     - 282
+     - 30
+     - 0
+   * - dac, planted DAC fault
      - 3
-   * - psrr
-     - tt_3v3_27c, sample 1
-     - 18
-     - 10 samples
-   * - stage1
-     - tt_3v3_27c
-     - under 5
-     - 3, in signoff/tatfda_stage1.toml
-   * - model (open loop and closed loop)
-     - tt_3v3_27c
-     - 8 and 47
-     - 3, and 3 for the planted feedback fault
-   * - model (open loop and closed loop)
-     - ss_3v0_m20c
-     - 11 and 50
-     - (of the 3)
-   * - logic (Icarus, wall time)
-     - one run
-     - 27
-     - 1, and 1 for the planted logic fault
-   * - flow (OpenROAD, wall time)
-     - one run
-     - 65
+     - 319
+     - 3
+     - 14
      - 1
+     - 0
+   * - thd
+     - 13
+     - 688
+     - 23
+     - 729
+     - 24
+     - 0
+   * - loop
+     - 3
+     - 547
+     - 3
+     - 9
+     - 27
+     - 0
+   * - startup
+     - 6
+     - 496
+     - 6
+     - 486
+     - 0
+     - 0
+   * - swing
+     - 3
+     - 415
+     - 3
+     - 15
+     - 9
+     - 0
+   * - psrr
+     - 10
+     - 402
+     - 10
+     - 17
+     - 18
+     - 0
+   * - model
+     - 3
+     - 260
+     - 3
+     - 214
+     - 21
+     - 21
+   * - model, planted C_f fault
+     - 3
+     - 175
+     - 3
+     - 159
+     - 21
+     - 21
+   * - startup_late
+     - 3
+     - 178
+     - 3
+     - 140
+     - 0
+     - 0
+   * - noise
+     - 3
+     - 137
+     - 3
+     - 16
+     - 3
+     - 0
+   * - whole_r1 (signoff/tatfda_r1.toml)
+     - 1
+     - 101
+     - 1
+     - 49
+     - 0
+     - 0
+   * - ac
+     - 3
+     - 52
+     - 3
+     - 42
+     - 0
+     - 0
+   * - power
+     - 1
+     - 17
+     - 1
+     - 18
+     - 0
+     - 0
 
-The 98 runs of signoff/tatfda.toml's spec check took 162 CPU minutes together. The dac bench now
-sweeps the 64 codes as operating points of one DC sweep, in Gray order so that one steering pair
-flips at a time, where it counted them in a 27 µs transient. That took 117 s at tt_3v3_27c on the
-schematic stage1, and the sweep takes 61 s on the extracted one, whose extra nodes slow every bench:
-the whole bench went from 115 s to 145 s. The budget of 30 s for a dac run is not met.
+The analysis times add up to 16,211 s over 135 runs for 16ef519 and 6,058 s over 145 runs for
+d4e5af5, which adds 10 thd runs at ss_3v0_m20c. The model bench's fallbacks are its own: its
+closed-loop deck asks for a transient operating point (``optran``) at each of its states, some of
+which (codes 0 and 63, the outputs on the rails) the amplifier's node sets do not reach; signoff's
+report gives no note for them. The startup bench, whose 100 µs ramps are the next largest cost, was
+left as it is, because the bias cell's start-up is to change under finding P5 of the design review.
 
-The model, logic and flow rows are from the CI run of commit 69deac8. The other rows are from the
-run of commit 9513ba2; in the run of commit 69deac8, where the tests ran beside them, they took up
-to 15 % longer (loop 141 s at tt_3v3_27c, whole 211 s at ss_3v0_m20c). The model bench's closed-loop
-run finds its operating points by transient at once, because gmin and source stepping always fail on
-this loop, which took that run from 87 s to 41 s at tt_3v3_27c when its deck was run alone. A model
-run then takes 55 to 61 s against the plan's budget of 60 s.
+.. list-table::
+   :header-rows: 1
 
-``HOME=$(mktemp -d) CI=true bash .ci/run`` on a fresh clone took 28 min 32 s of wall time on this
-machine's 8 cores for commit 69deac8, which runs ``make -j4 check`` so that the tests and the rule
-script run beside signoff, against the aim of 30 minutes. With ``make check`` and the tests after
-signoff, commit 0789cdc took 30 min 47 s, and commit 9513ba2, before the model, logic and flow
-benches, 28 min 23 s (173 min of user time).
-The run of the commit before, whose dac, psrr and every other bench shunted each node through 1 TΩ,
-took 33 min 57 s, because that option made the loop bench's operating points slower (586 s at
-tt_3v3_27c). On 2 cores the same work would take about 90 minutes.
+   * - .ci/run on a fresh clone
+     - Wall time
+     - CPU time (user + sys)
+     - Tests
+   * - commit 16ef519
+     - 39 min 51 s
+     - 268.5 min
+     - 481 passed, every configuration SIGNOFF PASS
+   * - commit d4e5af5
+     - 16 min 14 s
+     - 106.0 min
+     - 486 passed, every configuration SIGNOFF PASS
+
+On this machine CI now takes 0.39 of the CPU time of commit 16ef519 and 0.41 of its wall time. The
+same commit 16ef519 took 73 min 54 s and 514 CPU-minutes on a machine of 8 cores at 2.0 GHz; at the
+same ratio commit d4e5af5 would take about 200 CPU-minutes there, an estimate that was not run.

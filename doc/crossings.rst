@@ -271,7 +271,8 @@ Every transistor bench gives its figures at every crossing and meets its rows th
 −20 °C among them (−100.1 dBc), where the former benches found no operating point. The power row
 holds at the typical corner only; at the fast and the cold crossings the supply current rises with
 the bias, up to 4.34 mW at ff, 3.0 V, 85 °C. stage1's gain-bandwidth is least at slow and hot,
-22.21 MHz against 22, and the swing at 3.0 V least with slow MOS and fast resistors (3.17 Vpp).
+22.21 MHz against 22, and the swing least with slow MOS and fast resistors (3.17 Vpp). The swing
+bench sets avdd to 3.0 V at every corner, so its figure at ss_2v97_m20c is that of ss_3v0_m20c.
 
 The model misses its row at two crossings. At ff, 3.6 V, −20 °C it settles in 53.1 ns against the
 transistors' 64.9 ns, 18.2 % apart, and at ff, 3.0 V, 85 °C the model bench gives no figure, because

@@ -132,7 +132,7 @@ Conditions of use
 Characteristics
 ---------------
 
-.. list-table:: Characteristics, from the CI runs of commits 091c486 and 383fb86 on 2026-12-26
+.. list-table:: Characteristics, from the CI run of commit d4e5af5 on 2026-12-26
    :header-rows: 1
 
    * - Figure
@@ -221,9 +221,9 @@ Characteristics
      - whole
    * - Settling of a 1 V step to 0.1 %
      - ≤ 500 ns
-     - 65.6
-     - 100.7
-     - 64.9
+     - 65.1
+     - 100.8
+     - 65.4
      - extracted signal path
      - whole
    * - Output common mode from vcm, 10 samples each
@@ -254,10 +254,10 @@ Characteristics
      - −101.4
      - extracted signal path
      - thd
-   * - THD, 10 samples at tt
+   * - THD, 10 samples each at tt and ss
      - ≤ −90 dBc (project row)
      - −96.7 worst
-     -
+     - −91.4 worst
      -
      - extracted signal path
      - thd
@@ -313,7 +313,8 @@ Characteristics
 
 Offset before trim ranged from 0.24 to 1.39 mV over the 30 samples of the whole bench, and the
 closed-loop output offset was at most 0.27 mV. THD is set by HD3 at every corner (−98.0, −93.4 and
-−101.4 dBc nominal); mismatch brings HD2 up to −102.6 dBc over the 10 samples at tt_3v3_27c. The
+−101.4 dBc nominal); mismatch brings HD2 up to −102.6 dBc over the 10 samples at tt_3v3_27c and
+to −95.3 dBc over those at ss_3v0_m20c, whose worst sample gives −91.4 dBc. The
 trim DAC's largest step under mismatch lies 1.9σ of its spread from the limit at ss_3v0_m20c, 2.7σ
 at tt_3v3_27c and 3.3σ at ff_3v6_85c, and the span 7σ to 9σ from its limit. The output common mode is the figure that the
 CMFB's ±0.75 V input range costs: its transconductance is about 200 µS, so the mismatch of the
@@ -587,6 +588,7 @@ Curves
 
 The curves were drawn by doc/plots.py before stage2 and the feedback network were drawn, from runs
 with the first stage extracted and the other blocks as schematics, and have not been redrawn since.
+The whole bench's curve shows its former 23 µs run; the bench now ends 4.4 µs after cal_done.
 ``make plots`` runs the ac and model benches at the three corners and the dac and whole benches at
 tt_3v3_27c. The step is the model bench's 1 V step on the transistors and on the model, with each
 output's distance from its own final value below. The nulling resistor is R_z beside 1/gm2 of the

@@ -231,8 +231,9 @@ its failing case, the fix, and the test or run that covers it.
        fallback for each of its analyses. The dac bench lost its 500-iteration limit, which sent a
        failing code through gmin stepping to the fallback. The whole bench ends 4.4 µs after
        calibration instead of 9.4 µs, and integrates with a charge tolerance of 0.3 pC.
-     - doc/benchmarks.rst: the four costly benches before and after at ss_3v0_m20c on one machine, the
-       figures of old and new at each corner, and the CPU time of the CI run.
+     - Benchmarks (Before and after; Figures of the changed benches; A full signoff run): the four
+       costly benches before and after at ss_3v0_m20c on one machine, the figures of old and new at
+       each corner, and the CPU time of CI before and after.
    * - P3
      - signoff/tatfda_feedback.toml held two rows on the feedback network, the magnitude and the
        phase of β at 30 MHz.
@@ -246,15 +247,16 @@ its failing case, the fix, and the test or run that covers it.
        the transient fallback all stopped with a time step too small at outn).
      - moderate
      - The node sets of P1.
-     - The crossings table in doc/crossings.rst, thd among its benches: −100.1 dBc at that crossing.
+     - Crossings (Results), thd among its benches: −100.1 dBc at that crossing.
    * - P7
      - thd_mismatch drew its 10 samples at tt_3v3_27c, where the worst was −96.7 dBc, while a draw
        with other seeds at ss_3v0_m20c reached −90.45 dBc in one of 10 samples.
      - moderate
      - The row draws its samples at ss_3v0_m20c too. More loop gain at 100 kHz is the lasting fix and
        is planned after the two modes.
-     - Row ``thd_mismatch`` at tt_3v3_27c and ss_3v0_m20c, 10 samples each. At ss_3v0_m20c the worst sample gave −91.40 dBc
-       (``signoff sim`` of the thd bench on commit baf292d), met, with 1.4 dB left.
+     - Row ``thd_mismatch`` at tt_3v3_27c and ss_3v0_m20c, 10 samples each. In the CI run of commit
+       d4e5af5 the worst sample at ss_3v0_m20c gave −91.40 dBc (HD2 up to −95.3 dBc), met with
+       1.4 dB left, and at tt_3v3_27c −96.74 dBc.
 
 Planted faults
 --------------

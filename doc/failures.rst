@@ -256,8 +256,8 @@ Swing sweep onto the rails
 --------------------------
 The swing bench swept the pins to ±4 V at a 3.0 V supply. Past about 2.7 V the outputs sit on the rails,
 newton's iterations fail there, and each such sweep fell back to a transient operating point. The
-sweeps now end at ±2.5 V, 5 Vpp, which a 3.0 V supply cannot swing, and the measure gives an error
-instead of a swing when no edge is found inside the sweep.
+sweeps now end at ±2.5 V, 5 Vpp, well past the edges of 3.2 to 4.1 Vpp found at every corner and
+crossing, and the measure gives an error instead of a swing when no edge is found inside the sweep.
 
 Code sweep slowed by its iteration limit
 ----------------------------------------

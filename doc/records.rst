@@ -112,7 +112,7 @@ Trim DAC under mismatch
 
 Unlike the records above, this one comes from transistors: the dac bench on the schematic of the
 trim DAC with stage1, stage2 and the feedback network extracted, as in CI. ``make record-dac`` runs
-it nominal and with 30 mismatch samples at each corner (93 runs of 1 to 4 CPU minutes each) and
+it nominal and with 30 mismatch samples at each corner (93 runs of 3 to 30 CPU seconds each) and
 prints, per corner, the mean, the sigma and the worst sample of step_mv and span_mv, with the
 distance from the mean to the specification's limit in sigma. Its seeds are the sample numbers, so
 the first 10 samples of each corner are those of CI.

@@ -46,8 +46,8 @@ flow's from the routed logic.
 | Input offset after trim, 10 samples each | ≤ 0.5 mV | 0.117 worst | 0.135 worst | 0.116 worst | whole |
 | Input offset before trim, 10 samples each | reported | 0.27 to 1.39 | 0.24 to 1.38 | 0.31 to 1.39 | whole |
 | Calibration time from rst_n | ≤ 16 µs | 12.63 | 12.63 | 12.63 | whole |
-| Settling of a 1 V step to 0.1 %, nominal | ≤ 500 ns | 65.6 | 100.7 | 64.9 | whole |
-| Settling to the output's own final value, 10 samples each | reported | 63.3 to 67.9 | 98.4 to 103.2 | 64.4 to 66.0 | whole |
+| Settling of a 1 V step to 0.1 %, nominal | ≤ 500 ns | 65.1 | 100.8 | 65.4 | whole |
+| Settling to the output's own final value, 10 samples each | reported | 63.4 to 67.7 | 98.2 to 103.2 | 65.1 to 66.5 | whole |
 | Closed-loop gain error, 10 samples each | reported | −0.183 to +0.154 % | −0.196 to +0.155 % | −0.180 to +0.152 % | whole |
 | Output common mode from vcm, nominal | reported | −2.5 mV | −12.1 mV | +8.0 mV | whole |
 | Output common mode from vcm, 10 samples each | reported | −19.9 to +56.5 mV | −29.2 to +47.6 mV | −9.7 to +64.9 mV | whole |
@@ -57,7 +57,7 @@ flow's from the routed logic.
 | Largest trim DAC step, 10 samples each: worst, and limit − mean in σ | ≤ 0.3 mV (project row) | 0.2912, 2.7σ | 0.2987, 1.9σ | 0.2890, 3.3σ | dac |
 | Smallest trim DAC step, 10 samples at tt | ≥ 0 mV | 0.2507 |  |  | dac |
 | THD, 3 Vpp differential at 100 kHz, nominal | ≤ −90 dBc (project row) | −98.0 | −93.4 | −101.4 | thd |
-| THD, 10 samples at tt (HD2 at most −102.6, HD3 at most −97.8) | ≤ −90 dBc (project row) | −96.7 worst |  |  | thd |
+| THD, 10 samples each at tt and ss (HD2 at most −102.6 and −95.3, HD3 at most −97.8 and −93.2) | ≤ −90 dBc (project row) | −96.7 worst | −91.4 worst |  | thd |
 | PSRR at 100 kHz, 10 samples at tt | ≥ 50 dB (stretch) | 83.7 worst |  |  | psrr |
 | Output swing at 3.0 V | ≥ 3 Vpp (stretch) | 3.684 | 3.489 | 3.641 | swing |
 | Start-up with the pins at 0 V until the amplifier is up | ≤ 5 µs (project row) | 0 | 0 | 0 | startup_late |
@@ -77,8 +77,9 @@ The nominal step settles in 65 to 101 ns. settle_ns reads the output against −
 the pins, so a sample whose feedback resistors leave more than 0.1 % of gain error prints the end of
 its window, 1500 ns; settle_final_ns reads the same step against the output's own final value. The
 settling rows are nominal. The output common mode under mismatch is the cost of the CMFB's ±0.75 V
-input range (see the design failures). THD is limited by HD3 at every corner, and mismatch brings
-HD2 up to −102.6 dBc.
+input range (see the design failures). THD is limited by HD3 at every corner. Mismatch brings HD2 up
+to −102.6 dBc at tt_3v3_27c and to −95.3 dBc at ss_3v0_m20c, where the worst of the 10 samples gives
+−91.4 dBc against the −90 dBc row.
 
 The drawn blocks pass DRC in the kit's KLayout deck and LVS in their own configurations, each with a
 row on that block alone from its extraction:
@@ -87,32 +88,38 @@ row on that block alone from its extraction:
 |---|---|---|---|---|---|
 | stage1 | 71 µm × 204 µm | gain-bandwidth into o1, ≥ 22 MHz | 27.53 MHz | 26.77 MHz | 27.20 MHz |
 | stage2 | 150 µm × 120 µm | R_z·gm2 of the output device, 1.25 to 2.0 | 1.594 (1122 Ω) | 1.761 (1162 Ω) | 1.491 (1140 Ω) |
-| feedback network | 62 µm × 60 µm | feedback factor at 30 MHz, 0.45 to 0.55 and within ±10° | 0.4925, −1.50° | 0.4910, −1.41° | 0.4942, −1.55° |
+| feedback network | 62 µm × 60 µm | \|β/0.5 − 1\| at 30 MHz, ≤ 0.1 | 0.0300 (0.4925, −1.50°) | 0.0302 (0.4910, −1.41°) | 0.0293 (0.4942, −1.55°) |
 
 stage1 and stage2 are biased from the bench with 10 µA a branch, so their figures follow the corner
-but not the bias cell. The feedback factor is 0.5 at every frequency while C_f equals the 0.4 pF of
-amplifier input that loads it, and the extracted wiring pulls it below that by about 1.5 %.
+but not the bias cell. The feedback factor β is 0.5 at every frequency while C_f equals the 0.4 pF of
+amplifier input that loads it, and the extracted wiring pulls it below that by about 1.5 %. Its row
+takes the distance of β from 0.5 in the complex plane, which bounds the magnitude within 10 % and the
+phase within 5.7°.
 doc/stage1_layout.png, doc/stage2_layout.png and doc/feedback_layout.png show the layouts.
 
 The model bench runs the same 1 V step on the model and on the transistors, from 100 Ω sources with a
 1 ns edge, at trim code 32 and without the logic, so its transistor figure is close to but not the
 whole bench's settle_final_ns. It reads gm2 and R_z of the extracted stage2 on the bias cell's own
 vbn. The planted faults are caught: the logic's polarity slip by the logic bench, the C_f placed
-across R_in (in the schematic and the layout alike) by the model's agreement, the swapped DAC bit by
-the DAC span, and the drain short of stage1 by LVS.
+across R_in (in the schematic and the layout alike) by the model's agreement and by the feedback
+network's own row, the swapped DAC bit by the DAC span, and the drain short of stage1 by LVS.
 
-All figures are from the CI run of commit 383fb86 on 2026-12-26 (`HOME=$(mktemp -d) CI=true bash
+All figures are from the CI run of commit d4e5af5 on 2026-12-26 (`HOME=$(mktemp -d) CI=true bash
 .ci/run` on a fresh clone with the specification's folder beside it, which runs `signoff run` on each
-configuration in `make -j4 check`; exit 0 in 37 min 41 s on 8 cores, every configuration SIGNOFF
-PASS, 481 tests passed). The CI run of commit 091c486 gave the same figures for every bench but
-startup and model, where it failed. The model's agreement is 1.45, 1.61 and 0.09 % (model 69.8,
+configuration in `make -j4 check`; exit 0 in 16 min 14 s on 8 cores, every configuration SIGNOFF
+PASS, 486 tests passed). Every operating point of the transistor benches converges in ngspice's own
+operating-point analysis, from node sets of a converged state. The model bench's closed-loop deck
+still takes each of its operating points from a transient (`optran`), because it visits states that
+those node sets do not reach, codes 0 and 63 and the outputs on the rails. The benchmarks give the
+cost of each bench. The model's agreement is 1.45, 1.61 and 0.09 % (model 69.8,
 101.1 and 62.6 ns against the transistors' 68.8, 102.7 and 62.7 ns), and the C_f planted across R_in
 gives 22.5, 29.9 and 16.0 %. The known-offset case of signoff/tatfda_r1.toml (schematics, +1.26 mV
-on the inp device, tt_3v3_27c) gives 0.067 mV after trim. The crossings of the specification's ranges are in
-doc/crossings.rst (from the tree before stage2 and the feedback network were drawn), and the records
-on the model in doc/records.rst. The full table of every row at every corner is written by each
+on the inp device, tt_3v3_27c) gives 0.067 mV after trim. The crossings of the specification's
+ranges, rerun on the drawn signal path, are in the crossings table, and the records on the model in
+the records. The full table of every row at every corner is written by each
 signoff run to `build/signoff/tatfda/spec/table.md`. signoff/pending lists what is not met or not
-built, and holds no row now.
+built. It holds two rows, both outside CI: at the crossing ff, 3.6 V, −20 °C the model settles 18.2 %
+apart from the transistors, and at ff, 3.0 V, 85 °C the model bench gives no figure.
 
 ## Use
 
@@ -128,7 +135,7 @@ built, and holds no row now.
 | `make model-params` | runs the model bench at the three corners and rewrites model/tatfda_model_params.svh from it |
 | `make record-step` | settles the model over step amplitudes at each corner, with the parameters of the last `make model-params` |
 | `make record-search` | runs the trim search around the model over ±9 mV in steps of V_u/8 at each corner's table (about 21 CPU minutes each) |
-| `make record-dac` | runs the dac bench nominal and with 30 mismatch samples at each corner and prints the mean, sigma and worst of the step and span (93 runs of 1 to 4 CPU minutes; `JOBS=N` sets the parallel runs, 2 by default) |
+| `make record-dac` | runs the dac bench nominal and with 30 mismatch samples at each corner and prints the mean, sigma and worst of the step and span (93 runs of 3 to 30 CPU seconds each; `JOBS=N` sets the parallel runs, 2 by default) |
 | `make logic` | runs the logic's bench around the model and its reset test |
 
 `.ci/run` installs what is missing, calls `make -j4 check` and prints `signoff/pending`.
