@@ -1,9 +1,9 @@
-* operating point of the amplifier's inner nodes, for the benches that start from op; each bench
-* sets its outputs, summing nodes and o1 itself
-* without these, gmin and source stepping both fail and ngspice falls back to a transient
-* operating point, which repeats for every later analysis. The values are the loop bench's
-* operating point at tt_3v3_27c rounded to 10 mV, written from vdd where the node follows avdd;
-* they start newton's iterations at every corner and in every mismatch sample.
+* inner nodes of the amplifier at its operating point, for the benches that start from op; each
+* bench sets its own outputs, summing nodes and o1
+* without these, gmin and source stepping both fail and ngspice falls back to a transient operating
+* point, which it repeats for every later analysis. The values are the loop bench's operating point
+* at tt_3v3_27c, rounded to 10 mV and written from vdd where the node follows avdd; from them
+* newton's iterations converged at every corner, crossing and mismatch sample that was run.
 
 * between the blocks
 .nodeset v(xamp.vbn)=0.92 v(xamp.vbp)={vdd-0.94}
