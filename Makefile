@@ -14,7 +14,7 @@ JOBS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: plots all netlist rtl layout layout-png rules whole check signoff test test-generated test-search test-measure test-rules \
-  test-model test-record model-params record-step record-search record-dac logic flow clean
+  test-model test-record test-netlist model-params record-step record-search record-dac logic flow clean
 all: netlist rtl layout whole
 
 netlist: $(NETLISTS)
@@ -56,7 +56,7 @@ check: netlist rtl layout signoff rules test
 signoff: netlist rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: test-generated test-search test-measure test-rules test-model test-record
+test: test-generated test-netlist test-search test-measure test-rules test-model test-record
 	@passed=$$(cat build/test/*.passed | awk '{s+=$$1} END {print s}'); \
 	failed=$$(cat build/test/*.failed | awk '{s+=$$1} END {print s}'); \
 	echo "tests: $$passed passed, $$failed failed" | tee build/test/summary; test "$$failed" -eq 0
@@ -97,6 +97,11 @@ test-measure:
 test-model:
 	@mkdir -p build/test
 	python3 tests/model/run.py build/test/model
+
+# every unit of the trim dac is a device of its own with its own mismatch draw
+test-netlist: build/xschem/tatfda_trimdac.spice
+	@mkdir -p build/test
+	python3 tests/netlist/run.py build/test/netlist
 
 # the dac record's summary on values with known answers
 test-record:

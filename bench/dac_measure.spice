@@ -1,5 +1,5 @@
-* the dac bench's sweep and measures: the index i visits code i xor (i >> 1), so its level is put
-* back in code order, then span_mv, step_mv and step_min_mv
+* the dac bench's sweep and measures: index i has floor(i/8) unary cells on and bits 0 to 2 of
+* i xor (i >> 1), so its level is put back in code order, then span_mv, step_mv and step_min_mv
 .control
 save v(outp) v(outn)
 dc vcode 0 63 1
@@ -11,9 +11,9 @@ else
   let level = vector(64)
   let i = 0
   while i lt 64
-    let code = 0
+    let code = 8*floor(i/8)
     let k = 0
-    while k lt 6
+    while k lt 3
       let bit = floor(i/2^k)+floor(i/2^(k+1))
       let code = code + 2^k*(bit-2*floor(bit/2))
       let k = k + 1

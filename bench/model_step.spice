@@ -4,7 +4,8 @@
 .include bench/frontend.spice
 
 xamp avdd 0 dvdd sump sumn outp outn outp outn vcm
-+ b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b b5 b5b 0 avdd 0 avdd bias_ok tatfda_amplifier
++ b0 b0b b1 b1b b2 b2b t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b t6 t6b
++ 0 avdd 0 avdd bias_ok tatfda_amplifier
 
 * trim code from six 0/1 sources, set to 32, the reset code
 vcode0 code0 0 0
@@ -16,15 +17,25 @@ vcode5 code5 0 1
 bb0 b0 0 v=v(avdd)*v(code0)
 bb1 b1 0 v=v(avdd)*v(code1)
 bb2 b2 0 v=v(avdd)*v(code2)
-bb3 b3 0 v=v(avdd)*v(code3)
-bb4 b4 0 v=v(avdd)*v(code4)
-bb5 b5 0 v=v(avdd)*v(code5)
 bbb0 b0b 0 v=v(avdd)*(1-v(code0))
 bbb1 b1b 0 v=v(avdd)*(1-v(code1))
 bbb2 b2b 0 v=v(avdd)*(1-v(code2))
-bbb3 b3b 0 v=v(avdd)*(1-v(code3))
-bbb4 b4b 0 v=v(avdd)*(1-v(code4))
-bbb5 b5b 0 v=v(avdd)*(1-v(code5))
+
+* unary cell k is on while bits 3 to 5 count more than k
+bt0 t0 0 v=v(avdd)*u(4*v(code5)+2*v(code4)+v(code3)-0.5)
+bt1 t1 0 v=v(avdd)*u(4*v(code5)+2*v(code4)+v(code3)-1.5)
+bt2 t2 0 v=v(avdd)*u(4*v(code5)+2*v(code4)+v(code3)-2.5)
+bt3 t3 0 v=v(avdd)*u(4*v(code5)+2*v(code4)+v(code3)-3.5)
+bt4 t4 0 v=v(avdd)*u(4*v(code5)+2*v(code4)+v(code3)-4.5)
+bt5 t5 0 v=v(avdd)*u(4*v(code5)+2*v(code4)+v(code3)-5.5)
+bt6 t6 0 v=v(avdd)*u(4*v(code5)+2*v(code4)+v(code3)-6.5)
+btb0 t0b 0 v=v(avdd)-v(t0)
+btb1 t1b 0 v=v(avdd)-v(t1)
+btb2 t2b 0 v=v(avdd)-v(t2)
+btb3 t3b 0 v=v(avdd)-v(t3)
+btb4 t4b 0 v=v(avdd)-v(t4)
+btb5 t5b 0 v=v(avdd)-v(t5)
+btb6 t6b 0 v=v(avdd)-v(t6)
 
 * a 1 Tohm shunt on every node: without it the transient operating point at code 63 stopped with a
 * time step too small once stage2 was extracted

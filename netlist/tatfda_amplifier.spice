@@ -3,7 +3,8 @@
 * to outp and outn, and the loop bench breaks the common-mode loop there
 
 .subckt tatfda_amplifier avdd avss dvdd inp inn outp outn senp senn vcm
-+ b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b b5 b5b shift shiftb rst rstb bias_ok
++ b0 b0b b1 b1b b2 b2b t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b t6 t6b
++ shift shiftb rst rstb bias_ok
 
 xbias avdd avss dvdd vbn vbp vcn vcp bias_ok tatfda_bias
 
@@ -11,8 +12,8 @@ xstage1 avdd avss inp inn o1p o1n xp xn senp senn vcm vbn vbp vcn vcp vclamp tat
 
 xstage2 avdd avss o1p o1n outp outn vbn tatfda_stage2
 
-xtrim avdd avss vcm vbp b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b b5 b5b shift shiftb xp xn vclamp
-+ tatfda_trimdac
+xtrim avdd avss vcm vbp b0 b0b b1 b1b b2 b2b t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b t6 t6b
++ shift shiftb xp xn vclamp tatfda_trimdac
 
 * reset before each trial: both miller capacitors lose their differential charge
 xrst1 o1p o1n rst rstb avdd avss tatfda_switch

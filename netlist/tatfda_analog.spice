@@ -4,10 +4,12 @@
 .include netlist/tatfda_amplifier.spice
 
 .subckt tatfda_analog avdd avss dvdd inp inn outp outn vcm
-+ trim0 trim1 trim2 trim3 trim4 trim5 cal s_rst shift comp_clk dout bias_ok
++ trim0 trim1 trim2 therm0 therm1 therm2 therm3 therm4 therm5 therm6
++ cal s_rst shift comp_clk dout bias_ok
 
 xamp avdd avss dvdd sump sumn outp outn outp outn vcm
-+ b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b b5 b5b shifta shiftab rsta rstab bias_ok tatfda_amplifier
++ b0 b0b b1 b1b b2 b2b t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b t6 t6b
++ shifta shiftab rsta rstab bias_ok tatfda_amplifier
 
 * pin inp reaches the summing node fed back from outp
 xfb inp inn outp outn rip rin rfp rfn avss tatfda_feedback
@@ -26,9 +28,13 @@ xcmp avdd avss dvdd outp outn clka dout tatfda_comparator
 xls0 dvdd avdd avss trim0 b0 b0b tatfda_level_shifter
 xls1 dvdd avdd avss trim1 b1 b1b tatfda_level_shifter
 xls2 dvdd avdd avss trim2 b2 b2b tatfda_level_shifter
-xls3 dvdd avdd avss trim3 b3 b3b tatfda_level_shifter
-xls4 dvdd avdd avss trim4 b4 b4b tatfda_level_shifter
-xls5 dvdd avdd avss trim5 b5 b5b tatfda_level_shifter
+xlst0 dvdd avdd avss therm0 t0 t0b tatfda_level_shifter
+xlst1 dvdd avdd avss therm1 t1 t1b tatfda_level_shifter
+xlst2 dvdd avdd avss therm2 t2 t2b tatfda_level_shifter
+xlst3 dvdd avdd avss therm3 t3 t3b tatfda_level_shifter
+xlst4 dvdd avdd avss therm4 t4 t4b tatfda_level_shifter
+xlst5 dvdd avdd avss therm5 t5 t5b tatfda_level_shifter
+xlst6 dvdd avdd avss therm6 t6 t6b tatfda_level_shifter
 xlscal dvdd avdd avss cal cala cala_b tatfda_level_shifter
 xlsrst dvdd avdd avss s_rst rsta rstab tatfda_level_shifter
 xlssh dvdd avdd avss shift shifta shiftab tatfda_level_shifter
@@ -44,6 +50,18 @@ xw6 rstab avss cparasitic c=20f
 xw7 clka avss cparasitic c=20f
 xw8 dout avss cparasitic c=10f
 xw9 bias_ok avss cparasitic c=10f
-xw10 b5 avss cparasitic c=10f
-xw11 b5b avss cparasitic c=10f
+xw10 t0 avss cparasitic c=10f
+xw11 t0b avss cparasitic c=10f
+xw12 t1 avss cparasitic c=10f
+xw13 t1b avss cparasitic c=10f
+xw14 t2 avss cparasitic c=10f
+xw15 t2b avss cparasitic c=10f
+xw16 t3 avss cparasitic c=10f
+xw17 t3b avss cparasitic c=10f
+xw18 t4 avss cparasitic c=10f
+xw19 t4b avss cparasitic c=10f
+xw20 t5 avss cparasitic c=10f
+xw21 t5b avss cparasitic c=10f
+xw22 t6 avss cparasitic c=10f
+xw23 t6b avss cparasitic c=10f
 .ends tatfda_analog
