@@ -33,11 +33,12 @@ run bench tatfda_cal_tb "rtl/tatfda_cal.sv model/tatfda_model.sv bench/tatfda_ca
   "+cases=tests/cases/logic_cal.txt"
 run reset tatfda_cal_reset_tb "rtl/tatfda_cal.sv bench/tatfda_cal_reset_tb.sv" ""
 
-failures=$(figure bench failures)
+# a wrong reset value is a failed check like those of the bench
+failures=$(( $(figure bench failures) + $(figure reset failures) ))
 unknown=$(figure reset unknown_outputs)
 
 # failed checks and the reset cases go to the log, not among the figures
-grep '^fail:' "$work/bench.log" >&2 || true
+grep -h '^fail:' "$work/bench.log" "$work/reset.log" >&2 || true
 grep ': outputs last unknown at' "$work/reset.log" >&2 || true
 
 echo "failures = $failures"

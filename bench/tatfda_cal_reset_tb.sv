@@ -5,27 +5,29 @@ module tatfda_cal_reset_tb;
   localparam real LIMIT_NS = 200000.0;
 
   int  unknown [3];
+  int  wrong [3];
   real last_unknown [3];
   bit  [2:0] finished;
 
   // rst_n driven high over unknown registers, then asserted
   tatfda_cal_reset_run #(.MODE(0), .ASSERT_NS(1060.0)) high_then_low (
-    .unknown(unknown[0]), .last_unknown(last_unknown[0]), .finished(finished[0])
+    .unknown(unknown[0]), .wrong(wrong[0]), .last_unknown(last_unknown[0]), .finished(finished[0])
   );
 
   // rst_n from unknown straight to low
   tatfda_cal_reset_run #(.MODE(1), .ASSERT_NS(1160.0)) unknown_then_low (
-    .unknown(unknown[1]), .last_unknown(last_unknown[1]), .finished(finished[1])
+    .unknown(unknown[1]), .wrong(wrong[1]), .last_unknown(last_unknown[1]), .finished(finished[1])
   );
 
   // rst_n low from time zero with no edge, as the d_cosim harness drives it
   tatfda_cal_reset_run #(.MODE(2), .ASSERT_NS(0.0)) low_from_zero (
-    .unknown(unknown[2]), .last_unknown(last_unknown[2]), .finished(finished[2])
+    .unknown(unknown[2]), .wrong(wrong[2]), .last_unknown(last_unknown[2]), .finished(finished[2])
   );
 
   string names [3] = '{"rst_n high, then low at 1060 ns", "rst_n unknown, then low at 1160 ns",
                        "rst_n low from time zero"};
   int total = 0;
+  int failures = 0;
 
   initial begin
     fork
@@ -35,11 +37,13 @@ module tatfda_cal_reset_tb;
 
     for (int i = 0; i < 3; i++) begin
       if (!finished[i]) $fatal(1, "%s: no calibration finished within %0.0f ns", names[i], LIMIT_NS);
-      $display("%s: outputs last unknown at %0.1f ns, %0d unknown bits after two clocks",
-               names[i], last_unknown[i], unknown[i]);
+      $display("%s: outputs last unknown at %0.1f ns, %0d unknown bits after two clocks, %0d wrong values in reset",
+               names[i], last_unknown[i], unknown[i], wrong[i]);
       total += unknown[i];
+      failures += wrong[i];
     end
     $display("unknown_outputs = %0d", total);
+    $display("failures = %0d", failures);
     $finish;
   end
 
@@ -50,6 +54,7 @@ module tatfda_cal_reset_run #(
   parameter real ASSERT_NS = 0.0
 ) (
   output int  unknown,
+  output int  wrong,
   output real last_unknown,
   output bit  finished
 );
@@ -67,6 +72,7 @@ module tatfda_cal_reset_run #(
   logic       bias_ok = MODE == 2 ? 1'b0 : 1'bx;
   logic       dout = MODE == 2 ? 1'b0 : 1'bx;
   logic [5:0] trim;
+  logic [6:0] therm;
   logic       cal, s_rst, shift, comp_clk, cal_done;
 
   tatfda_cal dut (.*);
@@ -77,14 +83,15 @@ module tatfda_cal_reset_run #(
 
   initial begin
     unknown = 0;
+    wrong = 0;
     last_unknown = -1.0;
     finished = 1'b0;
   end
 
   function automatic int unknown_bits();
-    logic [10:0] outputs = {trim, cal, s_rst, shift, comp_clk, cal_done};
+    logic [17:0] outputs = {trim, therm, cal, s_rst, shift, comp_clk, cal_done};
     int count = 0;
-    for (int i = 0; i < 11; i++)
+    for (int i = 0; i < 18; i++)
       if ($isunknown(outputs[i])) count++;
     return count;
   endfunction
@@ -97,7 +104,16 @@ module tatfda_cal_reset_run #(
   endtask
 
   always @(posedge clk or negedge clk) sample();
-  always @(trim or cal or s_rst or shift or comp_clk or cal_done) sample();
+  always @(trim or therm or cal or s_rst or shift or comp_clk or cal_done) sample();
+
+  // known outputs in reset must be those of the start code, closed loop
+  always @(posedge clk or negedge clk)
+    if (counting && !stopped && rst_n === 1'b0 && unknown_bits() == 0 &&
+        {trim, therm, cal, s_rst, shift, comp_clk, cal_done} !== {6'd32, 7'b0001111, 5'b00000}) begin
+      wrong++;
+      $display("fail: %m: in reset trim %0d, therm %b, cal %b, s_rst %b, shift %b, comp_clk %b, cal_done %b",
+               trim, therm, cal, s_rst, shift, comp_clk, cal_done);
+    end
 
   // clock
   initial begin

@@ -15,6 +15,7 @@ module tatfda_cal_search_tb #(
   logic       bias_ok = 1'b1;
   logic       dout;
   logic [5:0] trim;
+  logic [6:0] therm;
   logic       cal, s_rst, shift, comp_clk, cal_done;
   real        vcm = 1.5, outp, outn;
 
@@ -23,7 +24,7 @@ module tatfda_cal_search_tb #(
   // the loop is open while cal is high, so a coarse step keeps the decisions
   tatfda_model_core #(.CORNER(CORNER), .STEP_NS(STEP_NS)) analog (
     .inp(vcm), .inn(vcm), .vcm(vcm), .cal(cal), .s_rst(s_rst), .shift(shift),
-    .comp_clk(comp_clk), .trim(trim), .outp(outp), .outn(outn), .dout(dout)
+    .comp_clk(comp_clk), .therm(therm), .trim(trim[2:0]), .outp(outp), .outn(outn), .dout(dout)
   );
 
   always #125 clk = ~clk;
@@ -66,8 +67,9 @@ module tatfda_cal_search_tb #(
                       offset_mv, comparator_mv, CALIBRATION_CYCLES), 1'b0);
   endtask
 
-  function automatic real residual_of(input real offset_mv, input logic [5:0] code);
-    return offset_mv + (2.0 * code - 63.0) * vu_mv;
+  // the level that the cells and the binary bits give, so that a wrong decode shows as a residual
+  function automatic real residual_of(input real offset_mv, input logic [6:0] cells, input logic [2:0] low);
+    return offset_mv + (2.0 * (8 * $countones(cells) + low) - 63.0) * vu_mv;
   endfunction
 
   // typed cases: offset (mV), comparator offset (mV), expected code
@@ -113,7 +115,7 @@ module tatfda_cal_search_tb #(
 
       gain = analog.GM1 / analog.CC * integrate_ns * 1e-9;
       bound = vu_mv + (comparator_mv < 0 ? -comparator_mv : comparator_mv) / gain;
-      residual = residual_of(offset_mv, trim);
+      residual = residual_of(offset_mv, therm, trim[2:0]);
       if (offset_mv > 63.0 * vu_mv || offset_mv < -63.0 * vu_mv) begin
         ok = trim == (offset_mv > 0.0 ? 6'd0 : 6'd63);
         what = "beyond the span, not the end code";

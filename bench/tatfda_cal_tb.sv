@@ -12,12 +12,14 @@ module tatfda_cal_tb #(
   localparam int  WAIT_CYCLES = 80;
   localparam int  HOLD_CYCLES = 8;
   localparam logic [5:0] START_CODE = 6'd32;
+  localparam logic [6:0] START_CELLS = 7'b0001111;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       bias_ok = 1'b0;
   logic       dout, model_dout;
   logic [5:0] trim;
+  logic [6:0] therm;
   logic       cal, s_rst, shift, comp_clk, cal_done;
   real        vcm = 1.5, outp, outn;
 
@@ -31,7 +33,7 @@ module tatfda_cal_tb #(
 
   tatfda_model_core #(.STEP_NS(STEP_NS)) analog (
     .inp(vcm), .inn(vcm), .vcm(vcm), .cal(cal), .s_rst(s_rst), .shift(shift),
-    .comp_clk(comp_clk), .trim(trim), .outp(outp), .outn(outn), .dout(model_dout)
+    .comp_clk(comp_clk), .therm(therm), .trim(trim[2:0]), .outp(outp), .outn(outn), .dout(model_dout)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -111,11 +113,29 @@ module tatfda_cal_tb #(
 
   // reset state: closed loop at the start code
   task automatic check_reset_state();
-    if (trim !== START_CODE || cal !== 1'b0 || s_rst !== 1'b0 || shift !== 1'b0 ||
-        comp_clk !== 1'b0 || cal_done !== 1'b0)
-      fail($sformatf("in reset trim %0d, cal %b, s_rst %b, shift %b, comp_clk %b, cal_done %b",
-                     trim, cal, s_rst, shift, comp_clk, cal_done));
+    if (trim !== START_CODE || therm !== START_CELLS || cal !== 1'b0 || s_rst !== 1'b0 ||
+        shift !== 1'b0 || comp_clk !== 1'b0 || cal_done !== 1'b0)
+      fail($sformatf("in reset trim %0d, therm %b, cal %b, s_rst %b, shift %b, comp_clk %b, cal_done %b",
+                     trim, therm, cal, s_rst, shift, comp_clk, cal_done));
   endtask
+
+  // unary cells of trim[5:3]
+  function automatic logic [6:0] cells_of(input logic [5:0] code);
+    logic [6:0] cells;
+    for (int k = 0; k < 7; k++)
+      cells[k] = code[5:3] > k;
+    return cells;
+  endfunction
+
+  // the level that the cells and the binary bits give, in V_u with shift off
+  function automatic real level_of(input logic [6:0] cells, input logic [2:0] low);
+    return 2.0 * (8 * $countones(cells) + low) - 63.0;
+  endfunction
+
+  // the cells follow the code on every cycle, mid-way between edges
+  always @(negedge clk)
+    if (rst_n !== 1'bx && therm !== cells_of(trim))
+      fail($sformatf("therm %b at code %0d, the decode gives %b", therm, trim, cells_of(trim)));
 
   always @(posedge clk) if (!rst_n) check_reset_state();
 
@@ -177,7 +197,7 @@ module tatfda_cal_tb #(
       if (code !== (offset_vu > 0.0 ? 6'd0 : 6'd63))
         fail($sformatf("code %0d beyond the span", code));
     end else if (comparator_mv == 0.0) begin
-      residual = offset_vu + 2.0 * code - 63.0;
+      residual = offset_vu + level_of(therm, code[2:0]);
       if (residual < -1.0 || residual >= 1.0)
         fail($sformatf("code %0d leaves %0.3f V_u", code, residual));
     end

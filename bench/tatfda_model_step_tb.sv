@@ -24,7 +24,7 @@ module tatfda_model_step_tb;
     .R_IN(10e3 + SOURCE)
   ) amplifier (
     .inp(inp), .inn(inn), .vcm(vcm), .cal(1'b0), .s_rst(1'b0), .shift(1'b0), .comp_clk(1'b0),
-    .trim(6'd32), .outp(outp), .outn(outn), .dout(dout)
+    .therm(7'b0001111), .trim(3'd0), .outp(outp), .outn(outn), .dout(dout)
   );
 
   initial begin

@@ -17,7 +17,8 @@ module tatfda_model_core #(
   input  logic       s_rst,
   input  logic       shift,
   input  logic       comp_clk,
-  input  logic [5:0] trim,
+  input  logic [6:0] therm,
+  input  logic [2:0] trim,
   output real        outp,
   output real        outn,
   output logic       dout
@@ -47,6 +48,7 @@ module tatfda_model_core #(
   real first = 0.0, first_rate = 0.0, second = 0.0, common;
   real outp_last, outn_last, target;
   real dac;
+  int  units;
   logic started = 1'b0;
 
   function automatic real limit(input real value, input real low, input real high);
@@ -90,8 +92,11 @@ module tatfda_model_core #(
     outp_last = outp;
     outn_last = outn;
 
-    // trim DAC: (2c - 63) V_u, and -V_u more while shift is high
-    dac = V_U * (2.0 * trim - 63.0) - (shift ? V_U : 0.0);
+    // trim DAC: cells of 8 units and the binary bits give (2c - 63) V_u, and shift takes V_u more.
+    // The units are summed in an int first, because Verilator 5.046 doubled the cells' share when
+    // the sum stood inside the real expression.
+    units = 8 * $countones(therm) + trim;
+    dac   = V_U * (2.0 * units - 63.0) - (shift ? V_U : 0.0);
     vid = sump - sumn + offset + dac;
 
     // first stage into Cc: gm1 vid, at most the tail current
@@ -142,6 +147,7 @@ module tatfda_model #(
   output logic       cal_done
 );
 
+  logic [6:0] therm;
   logic cal, s_rst, shift, comp_clk, dout;
   logic bias_ok = 1'b0;
 
@@ -150,7 +156,7 @@ module tatfda_model #(
 
   tatfda_cal logic_core (
     .clk(clk), .rst_n(rst_n), .bias_ok(bias_ok), .dout(dout),
-    .trim(trim), .cal(cal), .s_rst(s_rst), .shift(shift), .comp_clk(comp_clk),
+    .trim(trim), .therm(therm), .cal(cal), .s_rst(s_rst), .shift(shift), .comp_clk(comp_clk),
     .cal_done(cal_done)
   );
 
@@ -158,7 +164,7 @@ module tatfda_model #(
     .CORNER(CORNER), .OFFSET(OFFSET), .COMPARATOR_OFFSET(COMPARATOR_OFFSET)
   ) analog (
     .inp(inp), .inn(inn), .vcm(vcm), .cal(cal), .s_rst(s_rst), .shift(shift),
-    .comp_clk(comp_clk), .trim(trim), .outp(outp), .outn(outn), .dout(dout)
+    .comp_clk(comp_clk), .therm(therm), .trim(trim[2:0]), .outp(outp), .outn(outn), .dout(dout)
   );
 
 endmodule

@@ -6,6 +6,7 @@ module tatfda_cal (
   input  logic       bias_ok,
   input  logic       dout,
   output logic [5:0] trim,
+  output logic [6:0] therm,
   output logic       cal,
   output logic       s_rst,
   output logic       shift,
@@ -18,6 +19,7 @@ module tatfda_cal (
   localparam int INTEGRATE = 4;
   localparam int DECIDE    = 1;
   localparam int BITS      = 6;
+  localparam int UNARY     = 3;
 
   function automatic int longest(input int first, second, third, fourth);
     int result = first;
@@ -31,6 +33,15 @@ module tatfda_cal (
                              ? $clog2(longest(SETTLE, RESET, INTEGRATE, DECIDE)) : 1;
   localparam int BIT_WIDTH   = BITS > 1 ? $clog2(BITS) : 1;
   localparam logic [BITS-1:0] START_CODE = 1 << (BITS - 1);
+  localparam int CELLS = (1 << UNARY) - 1;
+
+  // unary cells of the upper bits: cell k is on while those bits exceed k
+  function automatic logic [CELLS-1:0] thermometer(input logic [BITS-1:0] code);
+    logic [CELLS-1:0] cells;
+    for (int k = 0; k < CELLS; k++)
+      cells[k] = code[BITS-1 -: UNARY] > k;
+    return cells;
+  endfunction
 
   typedef enum logic [2:0] {
     WAIT_BIAS,
@@ -138,6 +149,7 @@ module tatfda_cal (
       count     <= '0;
       bit_index <= BIT_WIDTH'(BITS - 1);
       trim      <= START_CODE;
+      therm     <= thermometer(START_CODE);
       cal       <= 1'b0;
       s_rst     <= 1'b0;
       shift     <= 1'b0;
@@ -148,6 +160,7 @@ module tatfda_cal (
       count     <= count_next;
       bit_index <= bit_index_next;
       trim      <= trim_next;
+      therm     <= thermometer(trim_next);
       cal       <= phase_next != FINISHED;
       s_rst     <= phase_next == WAIT_BIAS || phase_next == SETTLING || phase_next == RESETTING;
       shift     <= phase_next != FINISHED;
