@@ -49,6 +49,7 @@ module tatfda_cal_tb #(
   // what the search must do, rebuilt from the model's own decisions
   logic [5:0] kept;
   int         bit_index, strobes, done_rises, clocks, bias_clocks;
+  bit         decode_failed;
   real        released, done_at, reset_rose, reset_fell;
 
   task automatic clear_tracking();
@@ -58,6 +59,7 @@ module tatfda_cal_tb #(
     done_rises = 0;
     clocks = 0;
     bias_clocks = 0;
+    decode_failed = 1'b0;
     released = $realtime;
   endtask
 
@@ -132,10 +134,12 @@ module tatfda_cal_tb #(
     return 2.0 * (8 * $countones(cells) + low) - 63.0;
   endfunction
 
-  // the cells follow the code on every cycle, mid-way between edges
+  // the cells follow the code on every cycle, mid-way between edges; a case fails once
   always @(negedge clk)
-    if (rst_n !== 1'bx && therm !== cells_of(trim))
+    if (rst_n !== 1'bx && therm !== cells_of(trim) && !decode_failed) begin
+      decode_failed = 1'b1;
       fail($sformatf("therm %b at code %0d, the decode gives %b", therm, trim, cells_of(trim)));
+    end
 
   always @(posedge clk) if (!rst_n) check_reset_state();
 
