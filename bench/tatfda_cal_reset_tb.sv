@@ -37,7 +37,7 @@ module tatfda_cal_reset_tb;
 
     for (int i = 0; i < 3; i++) begin
       if (!finished[i]) $fatal(1, "%s: no calibration finished within %0.0f ns", names[i], LIMIT_NS);
-      $display("%s: outputs last unknown at %0.1f ns, %0d unknown bits after two clocks, %0d wrong values in reset",
+      $display("%s: outputs last unknown at %0.1f ns, %0d unknown bits after two clocks, %0d wrong in reset",
                names[i], last_unknown[i], unknown[i], wrong[i]);
       total += unknown[i];
       failures += wrong[i];
