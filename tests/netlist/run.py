@@ -9,11 +9,11 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.join(HERE, "..", "..")
 
 # (gate, drain): units expected
-UNITS = {("nbias", "nbias"): 16, ("nbias", "cell0"): 1, ("nbias", "cell1"): 2, ("nbias", "cell2"): 4,
-         ("nbias", "cell_shift"): 1, ("nbias", "kick"): 3, ("pbias", "pbias"): 16, ("pbias", "nbias"): 16,
-         ("pbias", "xp"): 32, ("pbias", "xn"): 32, ("pbias", "kick"): 1}
+UNITS = {("nbias", "dref"): 16, ("nbias", "cell0"): 1, ("nbias", "cell1"): 2, ("nbias", "cell2"): 4,
+         ("nbias", "cell_shift"): 1, ("pbias", "pbias"): 16, ("pbias", "dref"): 16, ("pbias", "xp"): 32,
+         ("pbias", "xn"): 32}
 UNITS.update({("nbias", f"unary{cell}"): 8 for cell in range(7)})
-UNIT_SIZE = {"sg13_hv_nmos": "w=1u l=40u ng=1", "sg13_hv_pmos": "w=2u l=4u ng=1"}
+UNIT_SIZE = {"sg13_hv_nmos": "w=1u l=80u ng=1", "sg13_hv_pmos": "w=2u l=4u ng=1"}
 
 
 def problems(text):
