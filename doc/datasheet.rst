@@ -14,8 +14,8 @@ it says otherwise.
                           |                      +--> tatfda_comparator --> dout --+
                  vcm--s_cm+--s_fb--R_f || C_f----+                                 |
                                                                                     v
-   clk, rst_n --> tatfda_cal --> level shifters --> s_in, s_fb, s_cm, s_rst, trim[5:0], shift,
-                                                    comparator clock
+   clk, rst_n --> tatfda_cal --> level shifters --> s_in, s_fb, s_cm, s_rst, trim[2:0], seven
+                                                    unary cells, shift, comparator clock
    tatfda_amplifier: tatfda_bias -> tatfda_stage1 (cmfb, trim dac) -> tatfda_stage2 (Cc, triode R_z)
 
 
@@ -71,10 +71,14 @@ the output reads negative. While cal is high one more DAC unit shifts every tria
 found leaves a residual within ±V_u. cal_done rises 12.6 µs after rst_n at every corner when bias is
 already up.
 
-The trim DAC puts (2c − 63)·V_u at the amplifier's input, with V_u = I_u/gm1. I_u is set by a fraction
-of vcm across an rppd resistor, and gm1 follows 1/R_B of the beta multiplier, whose NMOS core runs at
-the input pair's current per square, so V_u is set by a ratio of two rppd resistors and holds within
-2 % over the three corners (0.133 mV at tt_3v3_27c).
+The trim DAC puts (2c − 63)·V_u at the amplifier's input, with V_u = I_u/gm1. Bits 0 to 2 switch
+cells of 1, 2 and 4 units, and the logic decodes bits 3 to 5 into seven unary cells of 8 units, each
+switched through its own level shifter, so a carry such as 31 to 32 swaps one cell for 7 units
+instead of 32 units for 31. Every unit is an NMOS device of its own. I_u is set by a fraction of vcm
+across an rppd resistor and mirrored into a 16-unit reference, whose drain drives the units' common
+gate line through a source follower. gm1 follows 1/R_B of the beta multiplier, whose NMOS core runs
+at the input pair's current per square, so V_u is set by a ratio of two rppd resistors and holds
+within 2 % over the three corners (0.134 mV at tt_3v3_27c).
 
 Ports
 -----
@@ -404,9 +408,10 @@ The first stage drives the Miller capacitor with gm1·v_id, limited to ±I_tail 
 the pole ω_u/A0 with ω_u = gm1/C_c. The second state follows the first through the output pole ω_p2
 and the zero of C_c with the nulling resistor, whose time constant is C_c·(R_z − 1/gm2). Each summing
 node has R_in from its pin, R_f ∥ C_f from its output and C_in to ground, and while cal is high both
-are tied to vcm. The trim DAC adds V_u·(2c − 63) at the input, and −V_u more while shift is high. s_rst
-clears both states, the output common mode follows vcm with the CMFB's bandwidth f_cm, and each output
-is limited to OUT_LOW and OUT_HIGH. The comparator samples outp − outn plus its offset on the rising
+are tied to vcm. The trim DAC adds V_u·(2c − 63) at the input, and −V_u more while shift is high,
+where c is 8 times the number of unary cells on plus trim[2:0], so the logic's decode reaches the
+DAC as it does on the chip. s_rst clears both states, the output common mode follows vcm with the
+CMFB's bandwidth f_cm, and each output is limited to OUT_LOW and OUT_HIGH. The comparator samples outp − outn plus its offset on the rising
 edge of comp_clk.
 
 The model bench (``[[bench]] model``, bench/model.py) makes the parameters at each corner from the

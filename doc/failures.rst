@@ -274,3 +274,28 @@ tolerance of 10 fC. At 1 pC the bench ran 2.4 times faster, but the settling tim
 1.4 % and the nominal run at ss_3v0_m20c ended on the other side of the search's last decision,
 which sits exactly on a threshold there. At 0.3 pC, with the 5 ns step limit kept, the bench takes
 about half the newton iterations of the former one and every figure agrees with it within 0.8 %.
+
+Segmented trim DAC short of its margins
+---------------------------------------
+With bits 3 to 5 as seven unary cells of 8 units and the former units of 1 µm by 40 µm, the
+30-sample record (r_d of 371 µm) put the largest step at ss_3v0_m20c 4.16σ and the least span at
+tt_3v3_27c 3.45σ from their limits, and no choice of V_u could put both beyond 4.5σ. The span's
+spread is the spread of V_u (1.07 % at tt), not of the DAC's mid-code, which stays within 5 µV.
+Scratch runs with mismatch switched off block by block (the kit's mm_ok = 0, 20 samples at tt)
+put about half of that variance in the trim DAC's reference chain and most of the rest outside the
+DAC and the bias cell. Units of 1 µm by 80 µm cut the step's spread by about a fifth, and the
+margins then reached 4.66σ and 4.64σ with r_d at 364 µm.
+
+Larger trim DAC units that held the gate line back
+--------------------------------------------------
+NMOS units of 1 µm by 80 µm with PMOS units of 4 µm by 8 µm and a 32-unit diode met both margins
+(4.91σ and 4.74σ), but start-up at ss_3v0_m20c after a 1 µs ramp took 3.49 µs (1.36 µs before) and
+the 100 µs ramp stopped 64.9 µs in with a time step too small at vcm. The PMOS gate line slewed at
+about 0.36 V/µs, the kick waited for it, and the NMOS gate line then settled on the diode's own gm
+with a time constant near 0.7 µs. The larger PMOS units did not narrow the span's spread (0.089 mV
+in both), so they went back to 2 µm by 4 µm. With NMOS units of 1 µm by 60 µm and the 32-unit diode,
+start-up took 1.71 µs but the gate line was still 17 mV short at the first trial that switches
+cells, about 7 % of the unit current at an estimated gm/I near 4 per volt. The 16-unit reference
+now drives the gate line through a source follower from its drain, with 2 pF from that drain to
+avdd setting the loop's crossover, which replaced the kick. The gate line is within 0.2 % 2 µs after
+the ramp at ss_3v0_m20c and start-up takes 1.31 µs there.

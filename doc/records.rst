@@ -117,5 +117,75 @@ prints, per corner, the mean, the sigma and the worst sample of step_mv and span
 distance from the mean to the specification's limit in sigma. Its seeds are the sample numbers, so
 the first 10 samples of each corner are those of CI.
 
-No recorded run is in this tree yet, so the 10-sample runs of CI are the latest figures under
-mismatch.
+The trim DAC as landed has bits 3 to 5 as seven unary cells of 8 units, units of 1 µm by 80 µm, a
+gate line driven by a source follower from the 16-unit reference, and r_d of 364 µm. Its record
+below puts the largest step 4.66σ from its limit at ss_3v0_m20c and the least span 4.64σ from its
+limit at tt_3v3_27c, so both lie beyond the 4.5σ aimed at. The span's spread is the spread of V_u
+itself, and the error at mid-code stays under 5 µV in every sample. The DAC cuts that led there are
+in the design failures.
+
+.. list-table:: Trim DAC under mismatch, schematic of the trim DAC with the signal path extracted, ``make record-dac JOBS=5`` on commit 73f2164
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - Nominal
+     - Mean of 30
+     - σ
+     - Worst of 30
+     - Limit
+     - Margin
+   * - tt_3v3_27c
+     - step_mv
+     - 0.2674
+     - 0.2724
+     - 0.0045
+     - 0.2814
+     - 0.3
+     - 6.14σ
+   * - tt_3v3_27c
+     - span_mv
+     - 8.416
+     - 8.423
+     - 0.091
+     - 8.224
+     - 8
+     - 4.64σ
+   * - ss_3v0_m20c
+     - step_mv
+     - 0.2713
+     - 0.2767
+     - 0.0050
+     - 0.2873
+     - 0.3
+     - 4.66σ
+   * - ss_3v0_m20c
+     - span_mv
+     - 8.538
+     - 8.546
+     - 0.106
+     - 8.313
+     - 8
+     - 5.16σ
+   * - ff_3v6_85c
+     - step_mv
+     - 0.2685
+     - 0.2733
+     - 0.0041
+     - 0.2807
+     - 0.3
+     - 6.59σ
+   * - ff_3v6_85c
+     - span_mv
+     - 8.454
+     - 8.461
+     - 0.080
+     - 8.290
+     - 8
+     - 5.79σ
+
+The smallest step of the 30 samples at tt_3v3_27c is 0.2507 mV (sample 21), so the DAC is monotonic
+in every one. Sample 21 gives the least span and sample 19 the largest step at every corner. Sample
+21 also gave the least span in each of the other DAC cuts that were recorded, whose unit arrays
+differed, which points at draws outside the array. A sigma from 30 samples is itself uncertain by
+about ±13 %, so a margin near 4.6σ could read from about 4.1σ to 5.3σ on another draw.

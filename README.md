@@ -160,7 +160,7 @@ apart from the transistors, and at ff, 3.0 V, 85 °C the model bench gives no fi
 | Icarus Verilog 13 | the calibration logic, in d_cosim and in its testbenches, and the real-number model |
 | Verilator 5 | the real-number model's top, built with `--binary --timing` in `make test-model` |
 | Yosys, OpenROAD and the OpenROAD flow scripts (`$FLOW_HOME`) | the logic's synthesis, place and route, and timing at the slow and fast corners |
-| Python 3 | the schematic generators, the model bench, the measure tests and the dac record; matplotlib for `make plots` only |
+| Python 3 | the bias cell's schematic generator, the model bench, the measure and netlist tests and the dac record; matplotlib for `make plots` only |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 
 ## Ports
@@ -180,7 +180,7 @@ apart from the transistors, and at ff, 3.0 V, 85 °C the model bench gives no fi
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf schematics and the scripts that write the two generated ones |
+| xschem | leaf schematics, and the script that writes the generated one (the bias cell) |
 | layout | the Magic scripts of the drawn blocks, the procedures they share (devices.tcl), the rule script and the picture script |
 | netlist | tatfda_amplifier.spice and tatfda_analog.spice, the SPICE above the leaves |
 | rtl | tatfda_cal.sv |
