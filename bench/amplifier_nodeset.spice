@@ -11,12 +11,12 @@
 + v(xamp.xp)={vdd-0.38}
 
 * bias cell
-.nodeset v(xamp.xbias.kick)=0.00 v(xamp.xbias.n25)=0.00 v(xamp.xbias.n27)={vdd}
-+ v(xamp.xbias.n35)={vdd-0.94} v(xamp.xbias.n6)={vdd-0.94} v(xamp.xbias.nd)={vdd-0.13}
-+ v(xamp.xbias.ng)=0.76 v(xamp.xbias.nr)=0.09 v(xamp.xbias.nt)=1.79 v(xamp.xbias.nv)=0.79
-+ v(xamp.xbias.oka)={vdd} v(xamp.xbias.okb)=0.00 v(xamp.xbias.pc)={vdd-2.32}
-+ v(xamp.xbias.x)=0.15 v(xamp.xbias.xb)={vdd} v(xamp.xbias.y)={vdd-0.06}
-+ v(xamp.xbias.z)={vdd-0.01} v(xamp.xbias.zb)=0.00
+.nodeset v(xamp.xbias.kick)=0.00 v(xamp.xbias.n25)=0.00 v(xamp.xbias.n35)={vdd-0.94}
++ v(xamp.xbias.n43)=0.00 v(xamp.xbias.n44)=0.00 v(xamp.xbias.n6)={vdd-0.94}
++ v(xamp.xbias.nd)={vdd-0.13} v(xamp.xbias.ng)=0.76 v(xamp.xbias.nh)=0.00 v(xamp.xbias.nr)=0.09
++ v(xamp.xbias.nt)=1.79 v(xamp.xbias.nv)=0.79 v(xamp.xbias.oka)={vdd} v(xamp.xbias.okb)=0.00
++ v(xamp.xbias.okn)=0.00 v(xamp.xbias.pc)={vdd-2.32} v(xamp.xbias.x)=0.09 v(xamp.xbias.xb)={vdd}
++ v(xamp.xbias.y)={vdd-0.06} v(xamp.xbias.z)={vdd-0.01}
 
 * first stage
 .nodeset v(xamp.xstage1.cdum)={vdd-0.94} v(xamp.xstage1.csum)={vdd-0.94} v(xamp.xstage1.dn)=1.09

@@ -1,14 +1,15 @@
 tatfda startup: settling after a supply ramp of ramp_us, and the time bias_ok rises
 * the logic inputs hold the reset state (closed loop, code 32) through 100 ohm; the pins carry
 * 0.1 V differential, so settled means the differential output within 20 mV of -0.1 V and
-* the output common mode within 50 mV of vcm
+* the output common mode within 50 mV of vcm; the trim dac's gate line is judged by the drain
+* current of one unit of the array at the first trial that can switch cells
 .include netlist/tatfda_analog.spice
 .param tramp={ramp_us*1u}
 .tran 20n {ramp_us*1u+10u}
 
 * trapezoidal integration: with stage2 and the feedback network extracted, gear stopped the 100 us
 * ramp at ss_3v0_m20c with a time step too small at vcm 64.8 us in, with or without node shunts
-.options method=trap
+.options method=trap xmu=0.4
 
 vavdd avdd 0 pwl(0 0 {tramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
@@ -30,15 +31,11 @@ cdout dout 0 5f
 cbiasok bias_ok 0 5f
 
 .control
-save v(bias_ok)
+set kick_node = xana.xamp.xbias.kick
+set unit_current = "@n.xana.xamp.xtrim.xmu0_0.nsg13_hv_nmos[ids]"
+save v(bias_ok) v(avdd) v($kick_node) $unit_current
 .endc
 
 .include bench/startup_measure.spice
-
-.control
-meas tran t_ok when v(bias_ok)=0.5 rise=1
-let bias_ok_us = (t_ok-t_reference)*1e6
-echo "bias_ok_us = $&bias_ok_us"
-.endc
 
 .end

@@ -30,10 +30,12 @@ GROUPS = [
   ("nmos", "M10", ["vcp", "vbn", "avss", "avss"], ("4u", "2u", 1), "unit sink"),
   ("pmos", "M11", ["vcp", "vcp", "avdd", "avdd"], ("2u", "2u", 1), "an eighth of the vbp density, sits 1.5 V below avdd"),
  ]),
- ("detector and start-up", "x falls once the reference exceeds half its value, y stays high while both diodes carry it", [
+ ("detector and start-up", "x falls once the reference, with the kick's share, exceeds half its value and rises again only below about a fifth;\ny stays high while both diodes carry it; the kick runs while either fails, bias_ok needs both and the supply check z", [
   ("pmos", "M12", ["x", "vbp", "nd", "avdd"], ("32u", "2u", 4), "half of a k = 4 branch at the unit density, so the threshold tracks r_b"),
   ("res", "R2", ["avdd", "nd"], ("1u", RD), "2.83 x the unit-density r_b (4 x r1), balances m13 at half current"),
   ("nmos", "M13", ["x", "vbn", "avss", "avss"], ("2u", "2u", 1), "half a unit of vbn"),
+  ("nmos", "M38", ["x", "vbn", "nh", "avss"], ("0.7u", "2u", 1), "a third of m13, added while x is low, so x rises again only below about a fifth\nof the reference, under what the core keeps when the kick lets go"),
+  ("nmos", "M39", ["nh", "xb", "avss", "avss"], ("1u", "1u", 1), "switch, small against m38"),
   ("pmos", "M14", ["y", "vbp", "avdd", "avdd"], ("4u", "2u", 1), "a quarter unit of vbp"),
   ("nmos", "M15", ["y", "vbn", "avss", "avss"], ("1u", "4u", 1), "an eighth of a unit of vbn"),
   ("pmos", "M16", ["z", "nt", "avdd", "avdd"], ("8u", "1u", 1), "wide, trips the supply check about 0.75 V above nt"),
@@ -43,16 +45,18 @@ GROUPS = [
  ("logic", "static cmos, no current once the inputs sit at the rails", [
   ("pmos", "M19", ["xb", "x", "avdd", "avdd"], ("1u", "1u", 1), "small, drives gates only"),
   ("nmos", "M20", ["xb", "x", "avss", "avss"], ("1u", "1u", 1), "small, drives gates only"),
-  ("pmos", "M21", ["zb", "z", "avdd", "avdd"], ("1u", "1u", 1), "small, drives gates only"),
-  ("nmos", "M22", ["zb", "z", "avss", "avss"], ("1u", "1u", 1), "small, drives gates only"),
   ("pmos", "M23", ["kick", "xb", "avdd", "avdd"], ("1u", "1u", 1), "nand pull-up"),
   ("pmos", "M24", ["kick", "y", "avdd", "avdd"], ("1u", "1u", 1), "nand pull-up"),
   ("nmos", "M25", ["kick", "xb", "n25", "avss"], ("2u", "1u", 1), "double width for the series pair"),
   ("nmos", "M26", ["n25", "y", "avss", "avss"], ("2u", "1u", 1), "double width for the series pair"),
-  ("pmos", "M27", ["n27", "kick", "avdd", "avdd"], ("2u", "1u", 1), "nor series pair"),
-  ("pmos", "M28", ["oka", "zb", "n27", "avdd"], ("2u", "1u", 1), "nor series pair"),
-  ("nmos", "M29", ["oka", "kick", "avss", "avss"], ("1u", "1u", 1), "nor pull-down"),
-  ("nmos", "M30", ["oka", "zb", "avss", "avss"], ("1u", "1u", 1), "nor pull-down"),
+  ("pmos", "M40", ["okn", "xb", "avdd", "avdd"], ("1u", "1u", 1), "nand pull-up"),
+  ("pmos", "M41", ["okn", "y", "avdd", "avdd"], ("1u", "1u", 1), "nand pull-up"),
+  ("pmos", "M42", ["okn", "z", "avdd", "avdd"], ("1u", "1u", 1), "nand pull-up"),
+  ("nmos", "M43", ["okn", "xb", "n43", "avss"], ("3u", "1u", 1), "triple width for the series three"),
+  ("nmos", "M44", ["n43", "y", "n44", "avss"], ("3u", "1u", 1), "triple width for the series three"),
+  ("nmos", "M45", ["n44", "z", "avss", "avss"], ("3u", "1u", 1), "triple width for the series three"),
+  ("pmos", "M46", ["oka", "okn", "avdd", "avdd"], ("1u", "1u", 1), "small, drives gates only"),
+  ("nmos", "M47", ["oka", "okn", "avss", "avss"], ("1u", "1u", 1), "small, drives gates only"),
  ]),
  ("down-shift to dvdd", "an avdd-level input only drives the pmos further off", [
   ("pmos", "M31", ["okb", "oka", "dvdd", "dvdd"], ("2u", "0.4u", 1), "twice the nmos width, weak at 1.08 V and -20 C"),
@@ -63,7 +67,7 @@ GROUPS = [
 ]
 LOADS = [("vbn", "10f"), ("vbp", "12f"), ("vcn", "6f"), ("vcp", "6f"), ("ng", "4f"), ("pc", "4f"), ("n6", "2f"), ("n35", "2f"),
          ("nr", "4f"), ("nt", "3f"), ("nv", "2f"), ("nd", "3f"), ("x", "4f"), ("y", "3f"), ("z", "3f"),
-         ("kick", "3f"), ("xb", "2f"), ("zb", "2f"), ("n25", "1f"), ("n27", "1f"), ("oka", "3f"),
+         ("kick", "3f"), ("xb", "3f"), ("nh", "1f"), ("n25", "1f"), ("okn", "2f"), ("n43", "1f"), ("n44", "1f"), ("oka", "3f"),
          ("okb", "2f"), ("bias_ok", "3f")]
 
 PORTS = [("iopin", "avdd"), ("iopin", "avss"), ("iopin", "dvdd"), ("opin", "vbn"),

@@ -34,6 +34,19 @@ CASES = {
     "measure_swing_cm_and_gain.spice": {"swing_vpp": (1.32, 0.05)},
     "measure_startup_dm_last.spice": {"start_us": (1.5, 0.01)},
     "measure_startup_cm_last.spice": {"start_us": (1.5, 0.01)},
+    "measure_startup_kick_falls.spice": {
+        "start_us": (1.5, 0.01), "kick_falls": (3, 0), "bias_ok_us": (0.5, 0.002), "gate_error_pct": (1.25, 0.01),
+    },
+    "measure_startup_gate_above.spice": {
+        "start_us": (1.5, 0.01), "kick_falls": (0, 0), "bias_ok_us": (1.0, 0.002), "gate_error_pct": (5.0, 0.01),
+    },
+    "measure_startup_no_kick.spice": {
+        "start_us": (1.5, 0.01), "kick_falls": None, "bias_ok_us": None, "gate_error_pct": None,
+        "Error": "no kick waveform",
+    },
+    "measure_startup_no_unit.spice": {
+        "kick_falls": (1, 0), "bias_ok_us": (0.5, 0.002), "gate_error_pct": None, "Error": "no unit current",
+    },
     "measure_whole_gain_error.spice": {
         "settle_ns": (1500.0, 0.01), "settle_final_ns": (99.9, 0.2), "gain_error_pct": (-0.2, 0.005),
     },
