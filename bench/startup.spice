@@ -1,14 +1,16 @@
-tatfda startup: settling after a supply ramp of ramp_us, and the time bias_ok rises
+tatfda startup: settling after a supply ramp of ramp_us, the kick, bias_ok and the trim dac gate line
 * the logic inputs hold the reset state (closed loop, code 32) through 100 ohm; the pins carry
 * 0.1 V differential, so settled means the differential output within 20 mV of -0.1 V and
-* the output common mode within 50 mV of vcm; the trim dac's gate line is judged by the drain
-* current of one unit of the array at the first trial that can switch cells
+* the output common mode within 50 mV of vcm. The trim dac's gate line is judged by the drain
+* current of one unit of its array at the first trial that can switch cells.
 .include netlist/tatfda_analog.spice
 .param tramp={ramp_us*1u}
 .tran 20n {ramp_us*1u+10u}
 
 * trapezoidal integration: with stage2 and the feedback network extracted, gear stopped the 100 us
-* ramp at ss_3v0_m20c with a time step too small at vcm 64.8 us in, with or without node shunts
+* ramp at ss_3v0_m20c with a time step too small at vcm 64.8 us in, with or without node shunts.
+* plain trap stopped the same ramp at ss, 2.97 V and -20 C with that message at 64.8 us, where
+* the trim dac's own kick lets go and no node rings; xmu=0.4 damps trap there.
 .options method=trap xmu=0.4
 
 vavdd avdd 0 pwl(0 0 {tramp} {vdd})

@@ -274,3 +274,29 @@ tolerance of 10 fC. At 1 pC the bench ran 2.4 times faster, but the settling tim
 1.4 % and the nominal run at ss_3v0_m20c ended on the other side of the search's last decision,
 which sits exactly on a threshold there. At 0.3 pC, with the 5 ns step limit kept, the bench takes
 about half the newton iterations of the former one and every figure agrees with it within 0.8 %.
+
+Start-up kick that chattered on a slow ramp
+-------------------------------------------
+On the 100 µs ramp at ss_3v0_m20c the kick fell 55 times while avdd rose from 2.12 to 2.29 V, at
+about 10 MHz, and at ss, 2.97 V and −20 °C the ramp stopped inside that band. Below about 2.6 V the
+core's PMOS stack has too little headroom, so its current follows the supply and passes half its
+value slowly. The kick adds its own current to vbn, the gate of the detector's sink, so the detector
+read the current as ready, the kick let go, the reading fell back and the kick came on again. A
+third of the sink (M38) is now added while x is low, so x rises again only below about a fifth of the
+reference, under what the core keeps on its own when the kick lets go. The kick now falls once on each
+ramp at every corner and at that crossing, and on the bias cell alone it comes back after the supply
+drops to 0 V.
+
+Time step too small where the trim DAC's kick lets go
+-----------------------------------------------------
+Once the chatter was gone, the 100 µs ramp at ss, 2.97 V and −20 °C stopped at 64.8 µs (avdd 1.92 V)
+with a time step too small at vcm. The saved nodes show no ringing up to that point, with the step at
+its 20 ns limit, and the trim DAC's own start-up kick is falling there. With trap damped by xmu=0.4
+the ramp runs through at every corner and at that crossing. On the 1 µs ramp start_us moved by at
+most 0.5 % and the gate line's error by at most 0.08 percentage points.
+
+Count that read a node of the same name
+---------------------------------------
+The first kick count kept its waveform in a vector named kick. When the named node was missing,
+ngspice took the saved node kick in its place and printed a count. The measure's own vectors now have
+names that no node of the benches has, and a missing waveform gives an error instead of a figure.

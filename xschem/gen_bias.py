@@ -30,7 +30,7 @@ GROUPS = [
   ("nmos", "M10", ["vcp", "vbn", "avss", "avss"], ("4u", "2u", 1), "unit sink"),
   ("pmos", "M11", ["vcp", "vcp", "avdd", "avdd"], ("2u", "2u", 1), "an eighth of the vbp density, sits 1.5 V below avdd"),
  ]),
- ("detector and start-up", "x falls once the reference, with the kick's share, exceeds half its value and rises again only below about a fifth;\ny stays high while both diodes carry it; the kick runs while either fails, bias_ok needs both and the supply check z", [
+ ("detector and start-up", "x falls once the reference, with the kick's share, exceeds half its value and rises again only below about a fifth,\ny stays high while both diodes carry it, the kick runs while either fails, and bias_ok needs both and the supply check z", [
   ("pmos", "M12", ["x", "vbp", "nd", "avdd"], ("32u", "2u", 4), "half of a k = 4 branch at the unit density, so the threshold tracks r_b"),
   ("res", "R2", ["avdd", "nd"], ("1u", RD), "2.83 x the unit-density r_b (4 x r1), balances m13 at half current"),
   ("nmos", "M13", ["x", "vbn", "avss", "avss"], ("2u", "2u", 1), "half a unit of vbn"),
