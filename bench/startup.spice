@@ -10,7 +10,8 @@ tatfda startup: settling after a supply ramp of ramp_us, the kick, bias_ok and t
 * trapezoidal integration: with stage2 and the feedback network extracted, gear stopped the 100 us
 * ramp at ss_3v0_m20c with a time step too small at vcm 64.8 us in, with or without node shunts.
 * plain trap stopped the same ramp at ss, 2.97 V and -20 C with that message at 64.8 us, where
-* the trim dac's own kick lets go and no node rings; xmu=0.4 damps trap there.
+* the level shifter of trim bit 5 flips as dvdd passes 0.7 V and no node rings. xmu=0.4 damps trap
+* there, but one mismatch sample at ss_3v0_m20c still stops at 65.1 us.
 .options method=trap xmu=0.4
 
 vavdd avdd 0 pwl(0 0 {tramp} {vdd})

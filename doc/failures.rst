@@ -287,13 +287,18 @@ reference, under what the core keeps on its own when the kick lets go. The kick 
 ramp at every corner and at that crossing, and on the bias cell alone it comes back after the supply
 drops to 0 V.
 
-Time step too small where the trim DAC's kick lets go
------------------------------------------------------
+Time step too small where bit 5 is shifted up
+---------------------------------------------
 Once the chatter was gone, the 100 µs ramp at ss, 2.97 V and −20 °C stopped at 64.8 µs (avdd 1.92 V)
 with a time step too small at vcm. The saved nodes show no ringing up to that point, with the step at
-its 20 ns limit, and the trim DAC's own start-up kick is falling there. With trap damped by xmu=0.4
-the ramp runs through at every corner and at that crossing. On the 1 µs ramp start_us moved by at
-most 0.5 % and the gate line's error by at most 0.08 percentage points.
+its 20 ns limit. There the level shifter of trim bit 5, whose input follows dvdd, flips as dvdd passes
+0.7 V, and the trim DAC's own kick lets go. With trap damped by xmu=0.4 the ramp runs through at every
+corner and at that crossing. On the 1 µs ramp start_us moved by at most 0.5 % and the gate line's
+error by at most 0.08 percentage points. The fix is not general. One of two mismatch samples at
+ss_3v0_m20c still stops at 65.1 µs, and gear, a 10 ns step limit, abstol of 100 pA, a 1 fF shunt on
+every node and a 10 pF capacitor at vcm each cure one case and stop another near the same point.
+Shortly before it, at 63.6 µs, the common node of the trim DAC's MSB cell stood 1.2 V above avdd
+for about 0.3 µs, which is where to look next.
 
 Count that read a node of the same name
 ---------------------------------------
