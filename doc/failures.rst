@@ -299,3 +299,34 @@ cells, about 7 % of the unit current at an estimated gm/I near 4 per volt. The 1
 now drives the gate line through a source follower from its drain, with 2 pF from that drain to
 avdd setting the loop's crossover, which replaced the kick. The gate line is within 0.2 % 2 µs after
 the ramp at ss_3v0_m20c and start-up takes 1.31 µs there.
+
+Start-up kick that chattered on a slow ramp
+-------------------------------------------
+On the 100 µs ramp at ss_3v0_m20c the kick fell 55 times while avdd rose from 2.12 to 2.29 V, at
+about 10 MHz, and at ss, 2.97 V and −20 °C the ramp stopped inside that band. Below about 2.6 V the
+core's PMOS stack has too little headroom, so its current follows the supply and passes half its
+value slowly. The kick adds its own current to vbn, the gate of the detector's sink, so the detector
+read the current as ready, the kick let go, the reading fell back and the kick came on again. A
+third of the sink (M38) is now added while x is low, so x rises again only below about a fifth of the
+reference, under what the core keeps on its own when the kick lets go. The kick now falls once on each
+ramp at every corner and at that crossing, and on the bias cell alone it comes back after the supply
+drops to 0 V.
+
+Time step too small where bit 5 is shifted up
+---------------------------------------------
+Once the chatter was gone, the 100 µs ramp at ss, 2.97 V and −20 °C stopped at 64.8 µs (avdd 1.92 V)
+with a time step too small at vcm. The saved nodes show no ringing up to that point, with the step at
+its 20 ns limit. There the level shifter of trim bit 5, whose input follows dvdd, flips as dvdd passes
+0.7 V, and the trim DAC's own kick lets go. With trap damped by xmu=0.4 the ramp runs through at every
+corner and at that crossing. On the 1 µs ramp start_us moved by at most 0.5 % and the gate line's
+error by at most 0.08 percentage points. The fix is not general. One of two mismatch samples at
+ss_3v0_m20c still stops at 65.1 µs, and gear, a 10 ns step limit, abstol of 100 pA, a 1 fF shunt on
+every node and a 10 pF capacitor at vcm each cure one case and stop another near the same point.
+Shortly before it, at 63.6 µs, the common node of the trim DAC's MSB cell stood 1.2 V above avdd
+for about 0.3 µs, which is where to look next.
+
+Count that read a node of the same name
+---------------------------------------
+The first kick count kept its waveform in a vector named kick. When the named node was missing,
+ngspice took the saved node kick in its place and printed a count. The measure's own vectors now have
+names that no node of the benches has, and a missing waveform gives an error instead of a figure.
