@@ -7,12 +7,9 @@ tatfda startup: settling after a supply ramp of ramp_us, the kick, bias_ok and t
 .param tramp={ramp_us*1u}
 .tran 20n {ramp_us*1u+10u}
 
-* trapezoidal integration: with stage2 and the feedback network extracted, gear stopped the 100 us
-* ramp at ss_3v0_m20c with a time step too small at vcm 64.8 us in, with or without node shunts.
-* plain trap stopped the same ramp at ss, 2.97 V and -20 C with that message at 64.8 us, where
-* the level shifter of trim bit 5 flips as dvdd passes 0.7 V and no node rings. xmu=0.4 damps trap
-* there, but one mismatch sample at ss_3v0_m20c still stops at 65.1 us.
-.options method=trap xmu=0.4
+* trapezoidal integration: gear stops the 100 us ramp with a time step too small at vcm where the
+* amplifier's loop first closes (avdd near 1.6 V at tt_3v3_27c, 1.9 V at ss_3v0_m20c)
+.options method=trap
 
 vavdd avdd 0 pwl(0 0 {tramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
@@ -36,7 +33,7 @@ cbiasok bias_ok 0 5f
 
 .control
 set kick_node = xana.xamp.xbias.kick
-set unit_current = "@n.xana.xamp.xtrim.xmu0_0.nsg13_hv_nmos[ids]"
+set unit_current = "@n.xana.xamp.xtrim.xmb0.nsg13_hv_nmos[ids]"
 save v(bias_ok) v(avdd) v($kick_node) $unit_current
 .endc
 

@@ -50,8 +50,9 @@ if $?kick_node
 end
 
 * bias_ok and the trim dac's gate line
-* the logic can end its first decision and switch cells 12 clock cycles of 250 ns after
-* bias_ok rises (two synchroniser edges, settle 4, reset 2, integrate 4, decide 1)
+* the logic can end its first decision and switch cells 12 clock cycles of 250 ns after both
+* bias_ok and rst_n are high (two synchroniser edges, settle 4, reset 2, integrate 4, decide 1);
+* rst_n is released once the supplies are in range, so at the end of the ramp at the earliest
 if $?unit_current
   let unit_points = 0
   let unit_wave = $unit_current
@@ -62,7 +63,11 @@ if $?unit_current
     meas tran t_ok when v(bias_ok)=0.5 rise=1
     let bias_ok_us = (t_ok-t_reference)*1e6
     echo "bias_ok_us = $&bias_ok_us"
-    let t_trial = t_ok+12*250n
+    let t_start = t_ok
+    if t_reference gt t_ok
+      let t_start = t_reference
+    end
+    let t_trial = t_start+12*250n
     if unit_points < 2
       echo "Error: no unit current, so no gate line error is given"
     else

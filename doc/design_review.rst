@@ -158,13 +158,10 @@ its failing case, the fix, and the test or run that covers it.
        at mid-code (32 units against 31) sets the step's spread, and gm1, the PMOS reference mirror
        and the V-to-I amplifier's offset set V_u's.
      - serious
-     - Open. A first cut with bits 3 to 5 as seven unary cells of 8 units, units of four times the
-       area and vref at the 2/5 tap gave a worst step of 0.2837 mV and a least span of 8.488 mV over
-       10 samples a corner (6.2σ and 11σ from the limits), but its larger gate line slowed start-up
-       at ss_3v0_m20c after a 1 µs ramp from 1.36 to 3.78 µs, against the plan's 2 µs, and it has
-       not been through a whole CI run, so it is not in the design yet (see the design failures).
-     - Rows ``dac_step_mismatch`` and ``dac_span_mismatch``, 10 samples at every corner in CI;
-       ``make record-dac``, 30 samples at every corner.
+     - Closed with P2: bits 3 to 5 as seven unary cells of 8 units, units of 1 µm by 80 µm, the gate
+       line driven through a source follower, and V_u centred between the two limits.
+     - Rows ``dac_step_mismatch`` and ``dac_span_mismatch``, 10 samples at every corner in CI, and
+       ``make record-dac`` with 30 samples at every corner (the records): 4.66σ and 4.64σ.
    * - M2
      - THD, the first figure of an ADC driver, had no row. A run after calibration with 3 Vpp
        differential at 100 kHz into 2 pF per side gave −98 dBc at tt_3v3_27c, HD3 dominant.
@@ -234,6 +231,18 @@ its failing case, the fix, and the test or run that covers it.
      - Benchmarks (Before and after; Figures of the changed benches; A full signoff run): the four
        costly benches before and after at ss_3v0_m20c on one machine, the figures of old and new at
        each corner, and the CPU time of CI before and after.
+   * - P2
+     - CI's worst step under mismatch was 0.29869 mV at ss_3v0_m20c, 1.9σ of that corner's spread from
+       the limit. A first segmented cut with units of four times the area slowed start-up at
+       ss_3v0_m20c from 1.36 to 3.78 µs.
+     - serious
+     - Bits 3 to 5 become seven unary cells of 8 units, decoded in the logic and each switched
+       through its own level shifter, with units of 1 µm by 80 µm and r_d of 364 µm. A source
+       follower from the 16-unit reference drives the gate line, whose time constant on the
+       reference's own gm had grown to about 0.7 µs (see the design failures).
+     - Rows ``dac_step_mismatch`` and ``dac_span_mismatch``, 10 samples at every corner in CI. The
+       30-sample record puts the largest step 4.66σ (ss_3v0_m20c) and the least span 4.64σ
+       (tt_3v3_27c) from their limits (the records).
    * - P3
      - signoff/tatfda_feedback.toml held two rows on the feedback network, the magnitude and the
        phase of β at 30 MHz.
@@ -242,6 +251,12 @@ its failing case, the fix, and the test or run that covers it.
        phase within 5.7°.
      - Row ``feedback_beta``: 0.029 to 0.030 on the extracted network at the three corners, and the
        planted C_f across R_in gives 0.29 to 0.36.
+   * - P4
+     - ``make record-dac`` had not been run on any tree.
+     - minor
+     - Run on the landed DAC, commit 73f2164.
+     - The records (Trim DAC under mismatch): mean, σ, worst and margin of step and span at each
+       corner, and the README's table.
    * - P6
      - At ff, 3.6 V, −20 °C the thd bench found no operating point (gmin stepping, source stepping and
        the transient fallback all stopped with a time step too small at outn).
@@ -257,6 +272,34 @@ its failing case, the fix, and the test or run that covers it.
      - Row ``thd_mismatch`` at tt_3v3_27c and ss_3v0_m20c, 10 samples each. In the CI run of commit
        d4e5af5 the worst sample at ss_3v0_m20c gave −91.40 dBc (HD2 up to −95.3 dBc), met with
        1.4 dB left, and at tt_3v3_27c −96.74 dBc.
+   * - Q2
+     - cal_done comes 48 cycles after bias_ok, so the 16 µs row rests on bias_ok and not on start-up,
+       and nothing watched what the search needs from the DAC, its gate line settled before the
+       first trial that switches cells.
+     - serious
+     - The gate-line driver of P2. The power-down part, pd_analog following pd directly once
+       calibration is done, comes with the power-down mode.
+     - The startup bench prints the gate line's error at the first trial that switches cells (row
+       ``startup_gate_line``) and start_us against the 2 µs aim, at every corner and both ramps. The
+       power-down part is to be tested by the power-down mode's wake-up row.
+   * - Q3
+     - The dac bench's Gray sweep visits code i XOR (i >> 1), which switches four cells at once from
+       index 31 to 32 on a segmented DAC.
+     - moderate
+     - The sweep raises the cell count one cell at a time with bits 0 to 2 in reflected Gray order
+       within each count, so each point switches one pair.
+     - The dac bench (rows ``dac_span``, ``dac_step``, ``dac_monotonic`` and the mismatch rows), and
+       ``make test-measure`` with the two known-level cases swept the same way.
+   * - Q4
+     - The model built its DAC from trim[5:0], so the thermometer outputs met the DAC only in whole
+       runs, whose offsets visit cell counts 2 to 6; a decode slip that leaves the top cell off would
+       pass every row.
+     - moderate
+     - The model takes its DAC level from the cell outputs and trim[2:0], and the logic bench checks
+       the cells against the decode of trim on every cycle.
+     - Row ``logic_bench`` with the ±9 mV sweep, and the planted fault
+       tests/faults/cal_therm_top_cell.patch, which it catches (19 failures by hand on the RTL).
+
 
 Planted faults
 --------------
@@ -271,8 +314,9 @@ project, and must turn the named row from met to failed.
    * - Patch
      - Slip
      - Caught by
-   * - tests/faults/trimdac_msb_swapped.patch
-     - The trim DAC's bit-5 switches land on the wrong summing nodes, so the DAC folds at mid-code.
+   * - tests/faults/trimdac_top_cell_swapped.patch
+     - The top unary cell's switches land on the wrong summing nodes, so its 8 units steer against
+       the others and the span above mid-code falls to about half (4.14 mV at tt_3v3_27c by hand).
      - Row ``dac_span`` (dac bench)
    * - tests/faults/feedback_cap_on_input.patch
      - The p side's C_f is drawn across R_in instead of R_f. It moves the model's fitted summing-node
@@ -285,4 +329,7 @@ project, and must turn the named row from met to failed.
      - LVS of signoff/tatfda_stage1.toml
    * - tests/faults/cal_bit_polarity.patch
      - The search keeps a bit when the comparator reads the integrated output as positive.
+     - Row ``logic_bench`` (logic bench)
+   * - tests/faults/cal_therm_top_cell.patch
+     - The decode stops one cell short, so the top unary cell is never switched on.
      - Row ``logic_bench`` (logic bench)

@@ -315,15 +315,17 @@ drops to 0 V.
 Time step too small where bit 5 is shifted up
 ---------------------------------------------
 Once the chatter was gone, the 100 µs ramp at ss, 2.97 V and −20 °C stopped at 64.8 µs (avdd 1.92 V)
-with a time step too small at vcm. The saved nodes show no ringing up to that point, with the step at
-its 20 ns limit. There the level shifter of trim bit 5, whose input follows dvdd, flips as dvdd passes
-0.7 V, and the trim DAC's own kick lets go. With trap damped by xmu=0.4 the ramp runs through at every
-corner and at that crossing. On the 1 µs ramp start_us moved by at most 0.5 % and the gate line's
-error by at most 0.08 percentage points. The fix is not general. One of two mismatch samples at
-ss_3v0_m20c still stops at 65.1 µs, and gear, a 10 ns step limit, abstol of 100 pA, a 1 fF shunt on
-every node and a 10 pF capacitor at vcm each cure one case and stop another near the same point.
-Shortly before it, at 63.6 µs, the common node of the trim DAC's MSB cell stood 1.2 V above avdd
-for about 0.3 µs, which is where to look next.
+with a time step too small at vcm, where the level shifter of trim bit 5 flips as dvdd passes 0.7 V.
+Trap damped by xmu=0.4 ran that case through, but with the segmented DAC it stopped the 100 µs ramp
+at tt_3v3_27c at 47.7 µs (avdd 1.57 V), where the amplifier's loop first closes. With the segmented
+DAC, plain trap runs the 100 µs ramp through at the three corners and at that crossing, so the bench
+is back on plain trap. Gear still stops at tt_3v3_27c and ss_3v0_m20c.
+
+One of three mismatch samples at ss_3v0_m20c (sample 1) still stops at 65.06 µs. In that run every
+unary cell's common node rises to 5.76 V at 62.35 µs, with avdd at 1.87 V, while the gate line
+rises from 0.72 to 0.92 V and every cell's steering switch has less than 0.9 V of gate drive. The
+likely cause, not yet shown, is the channel charge of the eight long units drawn through their
+drains from a node that no switch holds. It is listed as open.
 
 Count that read a node of the same name
 ---------------------------------------

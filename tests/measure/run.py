@@ -40,6 +40,9 @@ CASES = {
     "measure_startup_gate_above.spice": {
         "start_us": (1.5, 0.01), "kick_falls": (0, 0), "bias_ok_us": (1.0, 0.002), "gate_error_pct": (5.0, 0.01),
     },
+    "measure_startup_gate_after_ramp.spice": {
+        "start_us": (1.5, 0.01), "kick_falls": (1, 0), "bias_ok_us": (-3.0, 0.002), "gate_error_pct": (2.0, 0.01),
+    },
     "measure_startup_no_kick.spice": {
         "start_us": (1.5, 0.01), "kick_falls": None, "bias_ok_us": None, "gate_error_pct": None,
         "Error": "no kick waveform",

@@ -127,6 +127,7 @@ compiled = subprocess.run(["iverilog", "-g2012", "-s", "tatfda_model_top_tb", "-
                            "tests/model/tatfda_model_top_tb.sv"],
                           capture_output=True, text=True)
 check("model top compiles", compiled.returncode == 0, compiled.stderr.strip())
+summary = None
 if compiled.returncode == 0:
     ran = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True)
     summary = re.search(r"^model top: code (\d+), residual \S+ mV, (\d+) failures$", ran.stdout, re.M)
@@ -144,9 +145,9 @@ built = subprocess.run(["verilator", "--binary", "--timing", "-Wno-WIDTHEXPAND",
 check("model top builds in verilator", built.returncode == 0, built.stderr.strip()[-2000:])
 if built.returncode == 0:
     ran = subprocess.run([os.path.join(verilated, "top")], capture_output=True, text=True)
+    expected = summary.group(0) if summary else "no line from icarus"
     check("model top gives the same code and residual in verilator",
-          ran.returncode == 0 and "model top: code 28, residual 0.0679 mV, 0 failures" in ran.stdout,
-          ran.stdout.strip())
+          ran.returncode == 0 and expected in ran.stdout, f"{ran.stdout.strip()} against {expected}")
 
 print(f"model tests: {results['passed']} passed, {results['failed']} failed")
 with open(os.path.join(folder, "..", "model.passed"), "w") as handle:
