@@ -34,6 +34,6 @@
 + v(xamp.xtrim.unary0)={vdd-1.04} v(xamp.xtrim.unary1)={vdd-1.04} v(xamp.xtrim.unary2)={vdd-1.04}
 + v(xamp.xtrim.unary3)={vdd-1.04} v(xamp.xtrim.unary4)={vdd-1.04} v(xamp.xtrim.unary5)={vdd-1.04}
 + v(xamp.xtrim.unary6)={vdd-1.04}
-+ v(xamp.xtrim.dref)={vdd-1.09} v(xamp.xtrim.mirror)=0.73 v(xamp.xtrim.nbias)=1.21
++ v(xamp.xtrim.dref)=2.25 v(xamp.xtrim.mirror)=0.73 v(xamp.xtrim.nbias)=1.21
 + v(xamp.xtrim.pbias)={vdd-0.80} v(xamp.xtrim.sense)=0.30 v(xamp.xtrim.tail)=1.68
 + v(xamp.xtrim.tap2)=0.90 v(xamp.xtrim.tap3)=0.60 v(xamp.xtrim.vref)=0.30

@@ -582,9 +582,12 @@ Notes
 
 - The kit's HV MOS models carry safe-operating-area limits of 3.0 V with the check switched off. No
   device sees more than avdd, which exceeds 3.0 V at 3.3 and 3.6 V.
-- bias_ok tracks a supply check as well as the reference current, so on a slow supply ramp it rises
-  while avdd is still rising (22 µs before the end of a 100 µs ramp at tt_3v3_27c). Calibration waits
-  for rst_n as well.
+- bias_ok is taken from the bias cell's detector, the reference current and a supply check, so on a
+  slow supply ramp it rises while avdd is still rising (23 µs before the end of a 100 µs ramp at
+  tt_3v3_27c). Calibration waits for rst_n as well.
+- The bias cell's start-up kick stops once the reference current passes 21 to 38 % of its final
+  value and comes back only below about a fifth of it, so it falls once on a rising supply however
+  slow, and restarts the core if the current is lost later.
 - A lone rppd resistor gives 1.000 of √(4kTR) in ``.noise`` at every corner and crossing.
 - The trim DAC's reference and array settle 3.6 to 4.8 µs after the start of a 1 µs ramp.
 

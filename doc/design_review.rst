@@ -7,9 +7,9 @@ of the plan added cases 7 to 9, and a review of the first landing, which read th
 and waveforms and reran them from a fresh clone, added L1 to L5. A review of the third landing, rerun
 from a fresh clone with cases of its own, added M1 to M3, and a review of the plan beyond the
 specification (power-down and chopping) added N1 to N5. A review of the fourth landing, rerun from a
-fresh clone with cases of its own, added P1 to P7, of which P1, P3, P6 and P7 are closed here and the
-trim DAC's (P2, P4) and the start-up's (P5) come with the segmented DAC. The table keeps each finding,
-its failing case, the fix, and the test or run that covers it.
+fresh clone with cases of its own, added P1 to P7, and a review of the plan after the signal path
+added Q1 to Q5. The table keeps each finding, its failing case, the fix, and the test or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -257,6 +257,18 @@ its failing case, the fix, and the test or run that covers it.
      - Run on the landed DAC, commit 73f2164.
      - The records (Trim DAC under mismatch): mean, σ, worst and margin of step and span at each
        corner, and the README's table.
+   * - P5
+     - On the startup bench's 100 µs ramp at ss_3v0_m20c the bias cell's kick swung rail to rail at
+       about 10 MHz while avdd rose from 2.10 to 2.34 V, and at ss, 2.97 V, −20 °C the ramp stopped
+       inside that band. The detector had no hysteresis.
+     - moderate
+     - The detector's sink gains a third of its width while x is low, so x falls at 21 to 38 % of
+       the final reference current (with the kick's share) and rises again only below about a
+       fifth, under what the core keeps on its own when the kick lets go.
+     - Row ``startup_kick_falls``, at most one fall over each whole ramp, 1 and 100 µs, at every
+       corner; the crossing ss_2v97_m20c in the crossings table. A scratch run of the bias cell alone
+       with avdd ramped down to 1.6 V and back and then dropped to 0 V, at seven corners and
+       crossings, gave one fall a rising ramp and a restart after the drop (172 falls before).
    * - P6
      - At ff, 3.6 V, −20 °C the thd bench found no operating point (gmin stepping, source stepping and
        the transient fallback all stopped with a time step too small at outn).
@@ -272,6 +284,17 @@ its failing case, the fix, and the test or run that covers it.
      - Row ``thd_mismatch`` at tt_3v3_27c and ss_3v0_m20c, 10 samples each. In the CI run of commit
        d4e5af5 the worst sample at ss_3v0_m20c gave −91.40 dBc (HD2 up to −95.3 dBc), met with
        1.4 dB left, and at tt_3v3_27c −96.74 dBc.
+   * - Q1
+     - bias_ok was NOR(kick, zb), which equals xb AND y AND z only while the kick follows the
+       detector, so a kick held low (latched, or in power-down) would leave bias_ok high with the
+       bias off.
+     - serious
+     - bias_ok is now xb AND y AND z, from the detector itself (a NAND3 and an inverter), and the kick
+       stays NAND(xb, y). The power-down part, bias_ok held low and x and y tied while pd_analog is
+       high, comes with the power-down mode.
+     - The startup bench prints bias_ok_us for both ramps at every corner (−0.24 to −0.001 µs on the
+       1 µs ramp, unchanged by the new gate). The logic bench holding bias_ok through pd, and a pd run
+       on transistors at ss_3v0_m20c, are to come with the power-down mode.
    * - Q2
      - cal_done comes 48 cycles after bias_ok, so the 16 µs row rests on bias_ok and not on start-up,
        and nothing watched what the search needs from the DAC, its gate line settled before the
@@ -299,7 +322,13 @@ its failing case, the fix, and the test or run that covers it.
        the cells against the decode of trim on every cycle.
      - Row ``logic_bench`` with the ±9 mV sweep, and the planted fault
        tests/faults/cal_therm_top_cell.patch, which it catches (19 failures by hand on the RTL).
-
+   * - Q5
+     - A kick re-armed by the supply check z, which trips near 2.5 V, would stay armed through the
+       2.10 to 2.35 V band and chatter on.
+     - moderate
+     - Hysteresis in the detector (P5), with the kick re-armed by the detector alone, so it stays
+       available whenever the core loses its current.
+     - As P5: row ``startup_kick_falls`` and the bias cell's ramp down and back.
 
 Planted faults
 --------------

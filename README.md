@@ -17,7 +17,8 @@ mode to vcm, and a StrongARM comparator reads the open-loop amplifier during cal
                vcm--s_cm+--s_fb--R_f || C_f----+                                 |
                                                                                   v
  clk, rst_n --> tatfda_cal (SystemVerilog) --> level shifters --> s_in, s_fb, s_cm, s_rst,
-                                                                  trim[5:0], shift, comparator clock
+                                                                  trim[2:0], seven unary cells,
+                                                                  shift, comparator clock
  tatfda_amplifier: tatfda_bias -> tatfda_stage1 (cmfb, trim dac) -> tatfda_stage2 (Cc, triode R_z)
 ```
 
@@ -67,11 +68,12 @@ flow's from the routed logic.
 | Routing violations of the logic | 0 | 0 |  |  | flow |
 | Worst setup or hold slack of the logic, slow and fast corners, 5 % derate | ≥ 0 ns | 0.378 slow, 0.128 fast |  |  | flow |
 
-The trim DAC's margins under mismatch are thin: at ss_3v0_m20c the largest step of one sample of ten
-is 0.2987 mV, 1.9σ of that corner's spread from the limit. A segmented DAC that widens them to 6σ
-and more was tried and is not in the design yet, because its larger units slowed start-up (see the
-design review and the design failures). ``make record-dac`` records 30 samples a corner; it has not
-been run on this tree, so the 10 samples of CI are the only figures under mismatch.
+The trim DAC decodes bits 3 to 5 into seven unary cells of 8 units, so its largest step and least
+span keep 4.5σ of their spread from the limits. ``make record-dac`` with 30 samples a corner on
+commit 73f2164 puts the largest step 4.66σ from its limit at ss_3v0_m20c and the least span 4.64σ
+from its limit at tt_3v3_27c (the records). The bias cell's start-up kick falls exactly once on
+either ramp at every corner and at ss, 2.97 V, −20 °C, and the DAC's gate line is settled to within
+0.01 % at the first trial that can switch cells.
 
 The nominal step settles in 65 to 101 ns. settle_ns reads the output against −1 times the change at
 the pins, so a sample whose feedback resistors leave more than 0.1 % of gain error prints the end of
@@ -102,7 +104,8 @@ The model bench runs the same 1 V step on the model and on the transistors, from
 whole bench's settle_final_ns. It reads gm2 and R_z of the extracted stage2 on the bias cell's own
 vbn. The planted faults are caught: the logic's polarity slip by the logic bench, the C_f placed
 across R_in (in the schematic and the layout alike) by the model's agreement and by the feedback
-network's own row, the swapped DAC bit by the DAC span, and the drain short of stage1 by LVS.
+network's own row, the top unary cell's swapped switches by the DAC span, a decode that never turns on the top cell by
+the logic bench, and the drain short of stage1 by LVS.
 
 All figures are from the CI run of commit d4e5af5 on 2026-12-26 (`HOME=$(mktemp -d) CI=true bash
 .ci/run` on a fresh clone with the specification's folder beside it, which runs `signoff run` on each
