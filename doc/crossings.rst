@@ -4,18 +4,21 @@ Crossings
 Each bench's shortest case was run once, outside CI, at the crossings of the specification's ranges
 that the three signoff corners leave out, and at ss, 2.97 V, −20 °C, 1 % under the supply range. The
 signal path is drawn: stage1, stage2 and the feedback network are extracted from their layouts, and
-every other block is its schematic, with nominal devices. The runs were made on commit baf292d with
+every other block is its schematic, with nominal devices. The transistor benches and the model were
+run on commit 0d065fb, with the segmented trim DAC and the bias cell's new detector, with
 
 .. code-block:: sh
 
    signoff sim build/crossings.toml ac loop noise dac swing psrr thd startup_late whole model power \
-     --corner ss_3v0_85c,ff_3v6_m20c,ff_3v0_85c,ff_wcs_3v3_27c,ss_bcs_3v3_27c,ss_2v97_m20c --samples 0
-   signoff sim build/crossings.toml startup --at ramp_us=1 --corner ... --samples 0
+     startup --corner ss_3v0_85c,ff_3v6_m20c,ff_3v0_85c,ff_wcs_3v3_27c,ss_bcs_3v3_27c,ss_2v97_m20c \
+     --samples 0 -j 7
 
-and with the stage1, stage2 and feedback benches of their own configurations at the same corners.
-build/crossings.toml is signoff/tatfda.toml with the six corners below added, and each drawn block's
-configuration was extended the same way. No operating point of any run came from ngspice's transient
-fallback.
+build/crossings.toml is signoff/tatfda.toml with the six corners below added. psrr has rows under
+mismatch only, so it gave no nominal run, and its row below, with those of stage1, stage2 and the
+feedback network alone, is from commit baf292d, run the same way with each drawn block's
+configuration extended. Those blocks have not changed since. One run on 0d065fb reached its
+operating point only through ngspice's transient fallback, the loop bench at ss_3v0_85c, whose
+state check then passed; every other operating point converged in ngspice's own analysis.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -121,13 +124,13 @@ fallback.
      - 1040
      - 1165
      - 1084
-     - 1282
+     - 1281
    * - Input noise at 100 kHz (nV/√Hz)
      - ≤ 18
      - 12.91
      - 9.67
      - 11.86
-     - 10.89
+     - 10.88
      - 11.41
      - 10.59
    * - Lone rppd against √(4kTR)
@@ -140,20 +143,44 @@ fallback.
      - 1.000
    * - Supply power (mW)
      - ≤ 4 at tt
-     - 3.292
-     - 4.256
-     - 4.344
-     - 3.172
-     - 4.322
-     - 2.534
+     - 3.339
+     - 4.332
+     - 4.402
+     - 3.226
+     - 4.388
+     - 2.584
    * - Start-up after a 1 µs ramp (µs)
-     - ≤ 5
+     - ≤ 5, project aim ≤ 2
+     - 1.22
+     - 0.22
+     - 0.27
+     - 0.40
+     - 0.98
      - 1.31
-     - 0.68
-     - 0.84
-     - 0.91
-     - 1.02
-     - 1.38
+   * - Start-up after a 100 µs ramp (µs)
+     - ≤ 5, project aim ≤ 2
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - Kick falls, 1 µs and 100 µs ramps
+     - ≤ 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - Trim DAC gate line at the first trial, worse ramp (%)
+     - ≤ 1
+     - 0.001
+     - 0.001
+     - 0.014
+     - 0.003
+     - 0.004
+     - 0.003
    * - Start-up with the pins at 0 V (µs)
      - ≤ 5
      - 0.00
@@ -164,20 +191,20 @@ fallback.
      - 0.00
    * - Trim DAC span (mV)
      - ≥ 8
-     - 8.621
-     - 8.213
-     - 8.551
-     - 8.270
-     - 8.559
-     - 8.534
+     - 8.645
+     - 8.239
+     - 8.579
+     - 8.297
+     - 8.585
+     - 8.552
    * - Largest trim DAC step (mV)
      - ≤ 0.3
-     - 0.2739
-     - 0.2610
-     - 0.2716
-     - 0.2628
-     - 0.2719
-     - 0.2712
+     - 0.2746
+     - 0.2618
+     - 0.2725
+     - 0.2636
+     - 0.2727
+     - 0.2717
    * - Calibration time (µs)
      - ≤ 16
      - 12.63
@@ -188,12 +215,12 @@ fallback.
      - 12.63
    * - Input offset after trim (mV)
      - ≤ 0.5
-     - 0.136
-     - 0.129
-     - 0.135
+     - 0.137
      - 0.131
-     - 0.135
-     - 0.135
+     - 0.136
+     - 0.132
+     - 0.136
+     - 0.136
    * - Settling of a 1 V step to 0.1 % (ns)
      - ≤ 500
      - 99.5
@@ -201,15 +228,15 @@ fallback.
      - 62.9
      - 84.2
      - 50.4
-     - 100.9
+     - 100.7
    * - Output common mode from vcm (mV)
      - reported
-     - −4.4
-     - −0.5
-     - +5.5
-     - +6.7
-     - −13.3
-     - −12.2
+     - −4.8
+     - −0.8
+     - +5.2
+     - +6.4
+     - −13.6
+     - −12.5
    * - THD at 100 kHz, 3 Vpp (dBc)
      - ≤ −90
      - −95.0
@@ -218,7 +245,7 @@ fallback.
      - −96.6
      - −99.4
      - −93.2
-   * - PSRR at 100 kHz (dB)
+   * - PSRR at 100 kHz (dB), commit baf292d
      - ≥ 50 (stretch)
      - 105.7
      - 104.5
@@ -233,15 +260,15 @@ fallback.
      - 3.641
      - 4.083
      - 3.166
-     - 3.489
+     - 3.449
    * - Model against transistors, settling (%)
      - ≤ 15
-     - 9.56
-     - 18.23
+     - 9.54
      - no figure
-     - 6.11
-     - 10.78
-     - 1.45
+     - 19.86
+     - 6.10
+     - 10.79
+     - 1.43
    * - stage1 alone, gain-bandwidth into o1 (MHz)
      - ≥ 22
      - 22.21
@@ -267,14 +294,17 @@ fallback.
      - 0.0291
      - 0.0302
 
-Every transistor bench gives its figures at every crossing and meets its rows there, thd at ff, 3.6 V,
-−20 °C among them (−100.1 dBc), where the former benches found no operating point. The power row
+Every transistor bench gives its figures at every crossing and meets its rows there. The power row
 holds at the typical corner only; at the fast and the cold crossings the supply current rises with
-the bias, up to 4.34 mW at ff, 3.0 V, 85 °C. stage1's gain-bandwidth is least at slow and hot,
+the bias, up to 4.40 mW at ff, 3.0 V, 85 °C. stage1's gain-bandwidth is least at slow and hot,
 22.21 MHz against 22, and the swing least with slow MOS and fast resistors (3.17 Vpp). The swing
-bench sets avdd to 3.0 V at every corner, so its figure at ss_2v97_m20c is that of ss_3v0_m20c.
+bench sets avdd to 3.0 V at every corner, so its figure at ss_2v97_m20c is that of ss_3v0_m20c. The
+bias cell's kick falls once on either ramp at every crossing, start-up stays within 1.31 µs, and the
+trim DAC's gate line is within 0.015 % at the first trial that can switch cells.
 
-The model misses its row at two crossings. At ff, 3.6 V, −20 °C it settles in 53.1 ns against the
-transistors' 64.9 ns, 18.2 % apart, and at ff, 3.0 V, 85 °C the model bench gives no figure, because
-its closed-loop deck, which takes every operating point from a transient, stopped with a time step
-too small at the operating point of the closed-loop response and of the step. Both stand in signoff/pending; at the three signoff corners the model agrees within 1.7 %.
+The model misses its row at two crossings. At ff, 3.0 V, 85 °C it settles in 49.5 ns against the
+transistors' 61.7 ns, 19.9 % apart, and at ff, 3.6 V, −20 °C the model bench gives no figure: its
+closed-loop deck, which takes every operating point from a transient, ends with the supply current
+not a number and the outputs out of their state. On commit baf292d the two crossings were the other
+way round (18.2 % at ff, 3.6 V, −20 °C and no figure at ff, 3.0 V, 85 °C). Both stand in
+signoff/pending; at the three signoff corners the model agrees within 1.6 %.

@@ -150,7 +150,7 @@ Characteristics
      - ≥ 75 dB
      - 102.17
      - 102.33
-     - 100.28
+     - 100.29
      - extracted signal path
      - ac
    * - Unity-gain frequency
@@ -197,23 +197,44 @@ Characteristics
      - noise
    * - Supply power
      - ≤ 4 mW at tt
-     - 3.672
+     - 3.732
      -
      -
      - extracted signal path
      - power
    * - Start-up, 1 µs ramp (100 µs ramp: 0)
      - ≤ 5 µs
-     - 0.96
-     - 1.36
-     - 0.67
+     - 0.34
+     - 1.30
+     - 0.25
+     - extracted signal path
+     - startup
+   * - Start-up against the 2 µs aim, both ramps
+     - ≤ 2 µs (project row)
+     - 0.34
+     - 1.30
+     - 0.25
+     - extracted signal path
+     - startup
+   * - Falls of the bias cell's start-up kick, each ramp
+     - ≤ 1 (project row)
+     - 1
+     - 1
+     - 1
+     - extracted signal path
+     - startup
+   * - Trim DAC gate line at the first trial that can switch cells, worse ramp
+     - ≤ 1 % (project row)
+     - 0.003
+     - 0.003
+     - 0.006
      - extracted signal path
      - startup
    * - Input offset after trim, 10 samples each
      - ≤ 0.5 mV
-     - 0.117 worst
-     - 0.135 worst
-     - 0.116 worst
+     - 0.175 worst
+     - 0.175 worst
+     - 0.185 worst
      - extracted signal path
      - whole
    * - Calibration time from rst_n
@@ -225,30 +246,30 @@ Characteristics
      - whole
    * - Settling of a 1 V step to 0.1 %
      - ≤ 500 ns
-     - 65.1
-     - 100.8
+     - 65.0
+     - 100.6
      - 65.4
      - extracted signal path
      - whole
    * - Output common mode from vcm, 10 samples each
      - reported
-     - −19.9 to +56.5 mV
-     - −29.2 to +47.6 mV
-     - −9.7 to +64.9 mV
+     - −36.3 to +39.2 mV
+     - −46.0 to +30.2 mV
+     - −25.5 to +48.1 mV
      - extracted signal path
      - whole
    * - Trim DAC span, each direction, 10 samples each
      - ≥ 8 mV
-     - 8.315 least
-     - 8.433 least
-     - 8.361 least
+     - 8.353 least
+     - 8.452 least
+     - 8.403 least
      - extracted signal path
      - dac
    * - Largest trim DAC step, 10 samples each
      - ≤ 0.3 mV
-     - 0.2912 worst
-     - 0.2987 worst
-     - 0.2890 worst
+     - 0.2796 worst
+     - 0.2843 worst
+     - 0.2799 worst
      - extracted signal path
      - dac
    * - THD, 3 Vpp differential at 100 kHz, harmonics 2 to 9
@@ -260,14 +281,14 @@ Characteristics
      - thd
    * - THD, 10 samples each at tt and ss
      - ≤ −90 dBc (project row)
-     - −96.7 worst
-     - −91.4 worst
+     - −95.2 worst
+     - −91.2 worst
      -
      - extracted signal path
      - thd
    * - PSRR at 100 kHz, 10 samples at tt
      - ≥ 50 dB (stretch)
-     - 83.7 worst
+     - 76.5 worst
      -
      -
      - extracted signal path
@@ -275,15 +296,15 @@ Characteristics
    * - Output swing at 3.0 V
      - ≥ 3 Vpp (stretch)
      - 3.684
-     - 3.489
+     - 3.449
      - 3.641
      - extracted signal path
      - swing
    * - Settling of the 1 V step, model against transistors
      - ≤ 15 %
-     - 1.45
-     - 1.61
-     - 0.09
+     - 1.47
+     - 1.59
+     - 0.08
      - model and extracted signal path
      - model
    * - Failed checks of the logic bench
@@ -309,20 +330,21 @@ Characteristics
      - flow
    * - Worst setup or hold slack of the logic, 5 % derate
      - ≥ 0 ns
-     - 0.378 slow, 0.128 fast
+     - 0.388 slow, 0.133 fast
      -
      -
      - routed logic
      - flow
 
-Offset before trim ranged from 0.24 to 1.39 mV over the 30 samples of the whole bench, and the
-closed-loop output offset was at most 0.27 mV. THD is set by HD3 at every corner (−98.0, −93.4 and
-−101.4 dBc nominal); mismatch brings HD2 up to −102.6 dBc over the 10 samples at tt_3v3_27c and
-to −95.3 dBc over those at ss_3v0_m20c, whose worst sample gives −91.4 dBc. The
-trim DAC's largest step under mismatch lies 1.9σ of its spread from the limit at ss_3v0_m20c, 2.7σ
-at tt_3v3_27c and 3.3σ at ff_3v6_85c, and the span 7σ to 9σ from its limit. The output common mode is the figure that the
-CMFB's ±0.75 V input range costs: its transconductance is about 200 µS, so the mismatch of the
-mirrors around the tail moves the outputs by about 20 mV sigma.
+Offset before trim ranged from 0.09 to 1.88 mV over the 30 samples of the whole bench, and the
+closed-loop output offset was at most 0.37 mV. THD is set by HD3 at every corner (−98.0, −93.4 and
+−101.4 dBc nominal); mismatch brings HD2 up to −99.7 dBc over the 10 samples at tt_3v3_27c and
+to −95.0 dBc over those at ss_3v0_m20c, whose worst sample gives −91.2 dBc. Over CI's 10 samples
+the trim DAC's largest step lies 6.6σ of its spread from the limit at ss_3v0_m20c and the span 6.4σ
+from its limit at tt_3v3_27c. The 30-sample record, whose first 10 samples are CI's, gives 6.2σ and
+4.64σ, and is the figure to trust. The output common mode is the figure that the CMFB's ±0.75 V input range costs: its
+transconductance is about 200 µS, so the mismatch of the mirrors around the tail moves the outputs
+by about 20 mV sigma.
 
 Compensation
 ------------

@@ -283,8 +283,8 @@ tt_3v3_27c 3.45σ from their limits, and no choice of V_u could put both beyond 
 spread is the spread of V_u (1.07 % at tt), not of the DAC's mid-code, which stays within 5 µV.
 Scratch runs with mismatch switched off block by block (the kit's mm_ok = 0, 20 samples at tt)
 put about half of that variance in the trim DAC's reference chain and most of the rest outside the
-DAC and the bias cell. Units of 1 µm by 80 µm cut the step's spread by about a fifth, and the
-margins then reached 4.66σ and 4.64σ with r_d at 364 µm.
+DAC and the bias cell. Units of 1 µm by 80 µm cut the step's spread at ss_3v0_m20c by about a
+sixth, and the margins then reached 4.66σ and 4.64σ with r_d at 364 µm (commit 73f2164).
 
 Larger trim DAC units that held the gate line back
 --------------------------------------------------

@@ -119,12 +119,12 @@ the first 10 samples of each corner are those of CI.
 
 The trim DAC as landed has bits 3 to 5 as seven unary cells of 8 units, units of 1 µm by 80 µm, a
 gate line driven by a source follower from the 16-unit reference, and r_d of 364 µm. Its record
-below puts the largest step 4.66σ from its limit at ss_3v0_m20c and the least span 4.64σ from its
-limit at tt_3v3_27c, so both lie beyond the 4.5σ aimed at. The span's spread is the spread of V_u
+below puts the least span 4.64σ from its limit at tt_3v3_27c and the largest step 6.21σ from its
+limit at ss_3v0_m20c, so both lie beyond the 4.5σ aimed at. The span's spread is the spread of V_u
 itself, and the error at mid-code stays under 5 µV in every sample. The DAC cuts that led there are
 in the design failures.
 
-.. list-table:: Trim DAC under mismatch, schematic of the trim DAC with the signal path extracted, ``make record-dac JOBS=5`` on commit 73f2164
+.. list-table:: Trim DAC under mismatch, schematic of the trim DAC with the signal path extracted, ``make record-dac JOBS=7`` on commit 0d065fb
    :header-rows: 1
 
    * - Corner
@@ -139,53 +139,56 @@ in the design failures.
      - step_mv
      - 0.2674
      - 0.2724
-     - 0.0045
-     - 0.2814
+     - 0.0034
+     - 0.2796
      - 0.3
-     - 6.14σ
+     - 8.20σ
    * - tt_3v3_27c
      - span_mv
      - 8.416
-     - 8.423
-     - 0.091
-     - 8.224
+     - 8.432
+     - 0.093
+     - 8.171
      - 8
      - 4.64σ
    * - ss_3v0_m20c
      - step_mv
      - 0.2713
      - 0.2767
-     - 0.0050
-     - 0.2873
+     - 0.0038
+     - 0.2843
      - 0.3
-     - 4.66σ
+     - 6.21σ
    * - ss_3v0_m20c
      - span_mv
      - 8.538
-     - 8.546
-     - 0.106
-     - 8.313
+     - 8.555
+     - 0.107
+     - 8.257
      - 8
-     - 5.16σ
+     - 5.17σ
    * - ff_3v6_85c
      - step_mv
      - 0.2685
      - 0.2733
-     - 0.0041
-     - 0.2807
+     - 0.0031
+     - 0.2799
      - 0.3
-     - 6.59σ
+     - 8.70σ
    * - ff_3v6_85c
      - span_mv
-     - 8.454
-     - 8.461
-     - 0.080
-     - 8.290
+     - 8.453
+     - 8.468
+     - 0.082
+     - 8.237
      - 8
-     - 5.79σ
+     - 5.74σ
 
-The smallest step of the 30 samples at tt_3v3_27c is 0.2507 mV (sample 21), so the DAC is monotonic
-in every one. Sample 21 gives the least span and sample 19 the largest step at every corner. Sample
+The smallest step of the 30 samples at tt_3v3_27c is 0.2516 mV (sample 20), so the DAC is monotonic
+in every one. Sample 21 gives the least span and sample 8 the largest step at every corner. Sample
 21 also gave the least span in each of the other DAC cuts that were recorded, whose unit arrays
-differed, which points at draws outside the array. A sigma from 30 samples is itself uncertain by
-about ±13 %, so a margin near 4.6σ could read from about 4.1σ to 5.3σ on another draw.
+differed, which points at draws outside the array. The same DAC recorded on commit 73f2164, before
+the bias cell's detector gained its devices, drew other values for the same sample numbers once the
+netlist had changed, and gave 4.64σ for the span and 4.66σ for the step. A sigma from 30 samples
+is itself uncertain by about ±13 %, so a margin near 4.6σ could
+read from about 4.1σ to 5.3σ on another draw.

@@ -33,7 +33,7 @@ flow's from the routed logic.
 
 | Figure | Limit | tt_3v3_27c | ss_3v0_m20c | ff_3v6_85c | Bench |
 |---|---|---|---|---|---|
-| DC gain | ≥ 75 dB | 102.17 | 102.33 | 100.28 | ac |
+| DC gain | ≥ 75 dB | 102.17 | 102.33 | 100.29 | ac |
 | Unity-gain frequency | ≥ 20 MHz | 32.72 | 28.78 | 37.73 | ac |
 | Nulling resistor rz_ohm | reported | 1120 Ω | 1275 Ω | 995 Ω | ac |
 | Phase margin, gain 1 | ≥ 55° | 105.8 | 109.1 | 102.3 | loop |
@@ -42,46 +42,55 @@ flow's from the routed logic.
 | Input noise at 100 kHz, amplifier | ≤ 18 nV/√Hz | 11.14 | 10.59 | 11.84 | noise |
 | Input noise at 100 kHz, at the pins | reported | 34.49 | 33.01 | 36.27 | noise |
 | Lone rppd against √(4kTR) | 0.9 to 1.1 (project row) | 1.000 | 1.000 | 1.000 | noise |
-| Supply power | ≤ 4 mW at tt | 3.672 |  |  | power |
-| Start-up, 1 µs ramp (100 µs ramp: 0) | ≤ 5 µs | 0.96 | 1.36 | 0.67 | startup |
-| Input offset after trim, 10 samples each | ≤ 0.5 mV | 0.117 worst | 0.135 worst | 0.116 worst | whole |
-| Input offset before trim, 10 samples each | reported | 0.27 to 1.39 | 0.24 to 1.38 | 0.31 to 1.39 | whole |
+| Supply power | ≤ 4 mW at tt | 3.732 |  |  | power |
+| Start-up, 1 µs ramp (100 µs ramp: 0) | ≤ 5 µs | 0.34 | 1.30 | 0.25 | startup |
+| Start-up against the 2 µs aim, both ramps | ≤ 2 µs (project row) | 0.34 | 1.30 | 0.25 | startup |
+| Falls of the bias cell's start-up kick, each ramp | ≤ 1 (project row) | 1 | 1 | 1 | startup |
+| Trim DAC gate line at the first trial that can switch cells, worse ramp | ≤ 1 % (project row) | 0.003 | 0.003 | 0.006 | startup |
+| Input offset after trim, 10 samples each | ≤ 0.5 mV | 0.175 worst | 0.175 worst | 0.185 worst | whole |
+| Input offset before trim, 10 samples each | reported | 0.10 to 1.86 | 0.10 to 1.88 | 0.09 to 1.82 | whole |
 | Calibration time from rst_n | ≤ 16 µs | 12.63 | 12.63 | 12.63 | whole |
-| Settling of a 1 V step to 0.1 %, nominal | ≤ 500 ns | 65.1 | 100.8 | 65.4 | whole |
-| Settling to the output's own final value, 10 samples each | reported | 63.4 to 67.7 | 98.2 to 103.2 | 65.1 to 66.5 | whole |
-| Closed-loop gain error, 10 samples each | reported | −0.183 to +0.154 % | −0.196 to +0.155 % | −0.180 to +0.152 % | whole |
-| Output common mode from vcm, nominal | reported | −2.5 mV | −12.1 mV | +8.0 mV | whole |
-| Output common mode from vcm, 10 samples each | reported | −19.9 to +56.5 mV | −29.2 to +47.6 mV | −9.7 to +64.9 mV | whole |
-| Trim DAC span, each direction, nominal | ≥ 8 mV | 8.389 | 8.519 | 8.423 | dac |
-| Largest trim DAC step, nominal | ≤ 0.3 mV | 0.2666 | 0.2707 | 0.2677 | dac |
-| Trim DAC span, 10 samples each: least, and mean − limit in σ | ≥ 8 mV (project row) | 8.315, 7.1σ | 8.433, 8.0σ | 8.361, 9.2σ | dac |
-| Largest trim DAC step, 10 samples each: worst, and limit − mean in σ | ≤ 0.3 mV (project row) | 0.2912, 2.7σ | 0.2987, 1.9σ | 0.2890, 3.3σ | dac |
-| Smallest trim DAC step, 10 samples at tt | ≥ 0 mV | 0.2507 |  |  | dac |
+| Settling of a 1 V step to 0.1 %, nominal | ≤ 500 ns | 65.0 | 100.6 | 65.4 | whole |
+| Settling to the output's own final value, 10 samples each | reported | 59.3 to 68.4 | 93.8 to 103.9 | 64.9 to 66.5 | whole |
+| Closed-loop gain error, 10 samples each | reported | −0.169 to +0.227 % | −0.196 to +0.235 % | −0.165 to +0.225 % | whole |
+| Output common mode from vcm, nominal | reported | −2.8 mV | −12.5 mV | +7.7 mV | whole |
+| Output common mode from vcm, 10 samples each | reported | −36.3 to +39.2 mV | −46.0 to +30.2 mV | −25.5 to +48.1 mV | whole |
+| Trim DAC span, each direction, nominal | ≥ 8 mV | 8.416 | 8.539 | 8.454 | dac |
+| Largest trim DAC step, nominal | ≤ 0.3 mV | 0.2674 | 0.2713 | 0.2685 | dac |
+| Trim DAC span, 10 samples each: least, and mean − limit in σ | ≥ 8 mV (project row) | 8.353, 6.4σ | 8.452, 7.1σ | 8.403, 8.2σ | dac |
+| Trim DAC span, 30 samples each (make record-dac): least, and mean − limit in σ | ≥ 8 mV | 8.171, 4.64σ | 8.257, 5.17σ | 8.237, 5.74σ | dac |
+| Largest trim DAC step, 10 samples each: worst, and limit − mean in σ | ≤ 0.3 mV (project row) | 0.2796, 8.5σ | 0.2843, 6.6σ | 0.2799, 8.8σ | dac |
+| Largest trim DAC step, 30 samples each (make record-dac): worst, and limit − mean in σ | ≤ 0.3 mV | 0.2796, 8.2σ | 0.2843, 6.2σ | 0.2799, 8.7σ | dac |
+| Smallest trim DAC step, 10 samples at tt | ≥ 0 mV | 0.2593 |  |  | dac |
 | THD, 3 Vpp differential at 100 kHz, nominal | ≤ −90 dBc (project row) | −98.0 | −93.4 | −101.4 | thd |
-| THD, 10 samples each at tt and ss (HD2 at most −102.6 and −95.3, HD3 at most −97.8 and −93.2) | ≤ −90 dBc (project row) | −96.7 worst | −91.4 worst |  | thd |
-| PSRR at 100 kHz, 10 samples at tt | ≥ 50 dB (stretch) | 83.7 worst |  |  | psrr |
-| Output swing at 3.0 V | ≥ 3 Vpp (stretch) | 3.684 | 3.489 | 3.641 | swing |
+| THD, 10 samples each at tt and ss (HD2 at most −99.7 and −95.0, HD3 at most −97.1 and −92.6) | ≤ −90 dBc (project row) | −95.2 worst | −91.2 worst |  | thd |
+| PSRR at 100 kHz, 10 samples at tt | ≥ 50 dB (stretch) | 76.5 worst |  |  | psrr |
+| Output swing at 3.0 V | ≥ 3 Vpp (stretch) | 3.684 | 3.449 | 3.641 | swing |
 | Start-up with the pins at 0 V until the amplifier is up | ≤ 5 µs (project row) | 0 | 0 | 0 | startup_late |
-| Settling of the 1 V step, model against transistors | ≤ 15 % | 1.45 | 1.61 | 0.09 | model |
+| Settling of the 1 V step, model against transistors | ≤ 15 % | 1.47 | 1.59 | 0.08 | model |
 | Failed checks of the logic's bench around the model | 0 | 0 |  |  | logic |
 | Unknown output bits after reset in Icarus | 0 | 0 |  |  | logic |
 | Routing violations of the logic | 0 | 0 |  |  | flow |
-| Worst setup or hold slack of the logic, slow and fast corners, 5 % derate | ≥ 0 ns | 0.378 slow, 0.128 fast |  |  | flow |
+| Worst setup or hold slack of the logic, slow and fast corners, 5 % derate | ≥ 0 ns | 0.388 slow, 0.133 fast |  |  | flow |
 
 The trim DAC decodes bits 3 to 5 into seven unary cells of 8 units, so its largest step and least
-span keep 4.5σ of their spread from the limits. ``make record-dac`` with 30 samples a corner on
-commit 73f2164 puts the largest step 4.66σ from its limit at ss_3v0_m20c and the least span 4.64σ
-from its limit at tt_3v3_27c (the records). The bias cell's start-up kick falls exactly once on
-either ramp at every corner and at ss, 2.97 V, −20 °C, and the DAC's gate line is settled to within
-0.01 % at the first trial that can switch cells.
+span keep more than 4.5σ of their spread from the limits. ``make record-dac`` with 30 samples a
+corner on commit 0d065fb puts the least span 4.64σ from its limit at tt_3v3_27c and the largest step
+6.21σ from its limit at ss_3v0_m20c (the records); its first 10 samples are those of CI. The bias
+cell's start-up kick falls exactly once on either ramp at every corner and at every crossing of the
+specification's ranges, and the DAC's gate line is within 0.01 % of its final value at the first
+trial that can switch cells.
 
 The nominal step settles in 65 to 101 ns. settle_ns reads the output against −1 times the change at
 the pins, so a sample whose feedback resistors leave more than 0.1 % of gain error prints the end of
 its window, 1500 ns; settle_final_ns reads the same step against the output's own final value. The
 settling rows are nominal. The output common mode under mismatch is the cost of the CMFB's ±0.75 V
 input range (see the design failures). THD is limited by HD3 at every corner. Mismatch brings HD2 up
-to −102.6 dBc at tt_3v3_27c and to −95.3 dBc at ss_3v0_m20c, where the worst of the 10 samples gives
-−91.4 dBc against the −90 dBc row.
+to −99.7 dBc at tt_3v3_27c and to −95.0 dBc at ss_3v0_m20c, where the worst of the 10 samples gives
+−91.2 dBc against the −90 dBc row. The worst input offset after trim, 0.185 mV, is sample 2 at
+ff_3v6_85c. Its offset at code 32 is already −0.088 mV and the search ends one step above, at
++0.185 mV, in the same way at every corner. The residual the search allows with a comparator offset
+of up to 15 mV is V_u plus 15 mV over the integrating gain, about 0.21 mV.
 
 The drawn blocks pass DRC in the kit's KLayout deck and LVS in their own configurations, each with a
 row on that block alone from its extraction:
