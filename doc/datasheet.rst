@@ -611,14 +611,15 @@ Notes
   value and comes back only below about a fifth of it, so it falls once on a rising supply however
   slow, and restarts the core if the current is lost later.
 - A lone rppd resistor gives 1.000 of √(4kTR) in ``.noise`` at every corner and crossing.
-- The trim DAC's reference and array settle 3.6 to 4.8 µs after the start of a 1 µs ramp.
+- The trim DAC's gate line is driven by a source follower from its reference. After a 1 µs ramp it
+  is within 0.015 % of its final current 12 clock cycles after bias_ok, the first trial that can
+  switch cells, at every corner and crossing (startup bench).
 
 Curves
 ------
 
-The curves were drawn by doc/plots.py before stage2 and the feedback network were drawn, from runs
-with the first stage extracted and the other blocks as schematics, and have not been redrawn since.
-The whole bench's curve shows its former 23 µs run; the bench now ends 4.4 µs after cal_done.
+The curves were drawn by doc/plots.py in ``make plots`` on the tree of commit b54bb63, with the
+signal path extracted and the other blocks as schematics, so the trim DAC is the segmented one.
 ``make plots`` runs the ac and model benches at the three corners and the dac and whole benches at
 tt_3v3_27c. The step is the model bench's 1 V step on the transistors and on the model, with each
 output's distance from its own final value below. The nulling resistor is R_z beside 1/gm2 of the

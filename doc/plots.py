@@ -48,7 +48,7 @@ def two_panels(title):
 def open_loop():
     data = table("ac", "ac_gain.txt")
     frequency, gain, phase = data[:, 0], data[:, 1], data[:, 3]
-    figure, top, bottom = two_panels("open-loop gain, tt_3v3_27c, extracted stage1")
+    figure, top, bottom = two_panels("open-loop gain, tt_3v3_27c, extracted signal path")
     top.semilogx(frequency, gain)
     top.set_ylabel("gain (dB)")
     bottom.semilogx(frequency, phase)
@@ -61,7 +61,7 @@ def open_loop():
 def whole():
     data = table("whole", "whole_waves.txt")
     time, output, done = data[:, 0] * 1e6, data[:, 1], data[:, 3]
-    figure, top, bottom = two_panels("whole bench, tt_3v3_27c, extracted stage1")
+    figure, top, bottom = two_panels("whole bench, tt_3v3_27c, extracted signal path")
     top.plot(time, output)
     top.set_ylabel("outp - outn (V)")
     bottom.plot(time, done)
@@ -80,7 +80,7 @@ def dac():
     axis.set_xlabel("code")
     axis.set_ylabel("input-referred level (mV)")
     axis.grid(True, alpha=0.3)
-    axis.set_title("trim dac, tt_3v3_27c, extracted stage1")
+    axis.set_title("trim dac, tt_3v3_27c, extracted signal path")
     figure.tight_layout()
     figure.savefig("doc/dac.png", dpi=90)
 
@@ -88,7 +88,7 @@ def dac():
 def step():
     transistor = table("model", "step_waves.txt")
     model = table("model", "model_waves.txt")
-    figure, top, bottom = two_panels("1 V step, tt_3v3_27c, extracted stage1 and model")
+    figure, top, bottom = two_panels("1 V step, tt_3v3_27c, extracted signal path and model")
     final = transistor[-1, 1]
     top.plot(transistor[:, 0] * 1e9, transistor[:, 1], label="transistors")
     top.plot(model[:, 0], model[:, 1], "--", label="model")
