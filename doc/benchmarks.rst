@@ -262,3 +262,59 @@ left as it is, because the bias cell's start-up is to change under finding P5 of
 On this machine CI now takes 0.39 of the CPU time of commit 16ef519 and 0.41 of its wall time. The
 same commit 16ef519 took 73 min 54 s and 514 CPU-minutes on a machine of 8 cores at 2.0 GHz; at the
 same ratio commit d4e5af5 would take about 200 CPU-minutes there, an estimate that was not run.
+
+Segmented trim DAC and start-up detector
+----------------------------------------
+
+The segmented DAC brings four more level shifters and a larger DAC netlist into the whole bench, and
+the start-up detector removes the kick's chatter from the slow ramp. Both trees were run side by side
+on this machine, commit d6d46c7 before and commit 44777b1 after, each bench with two runs at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and case
+     - Seconds, d6d46c7
+     - Seconds, 44777b1
+   * - whole, tt_3v3_27c
+     - 106.6
+     - 113.6
+   * - whole, ss_3v0_m20c
+     - 140.5
+     - 183.9
+   * - startup, ss_3v0_m20c, 1 µs ramp
+     - 19.6
+     - 22.1
+   * - startup, ss_3v0_m20c, 100 µs ramp
+     - 152.4
+     - 97.0
+
+The whole bench at ss_3v0_m20c takes about 200 time points a microsecond, at its 5 ns step limit
+between the logic's edges, and its gate line sits within 0.1 mV after calibration, so the extra cost
+is in each point and not in a loop that rings. Two CI runs of the later commits on this machine
+show how far one run's cost moves with the machine's load: the whole bench's 33 runs took 4,645 s
+in the first and 5,885 s in the second, with the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI run
+     - Wall
+     - CPU (user + sys)
+     - Tests and verdict
+   * - commit d4e5af5
+     - 16 min 14 s
+     - 106.0 min
+     - 486 passed, every configuration SIGNOFF PASS
+   * - commit b186fb5
+     - 19 min 34 s
+     - 128.2 min
+     - 505 passed, every configuration SIGNOFF PASS
+   * - commit 44777b1
+     - 21 min 44 s
+     - 135.7 min
+     - 505 passed, every configuration SIGNOFF PASS
+
+In the run of commit b186fb5 the loop and dac benches at ss_3v0_m20c fell back to a transient
+operating point, because the node set of the DAC's reference drain followed avdd; from ground it
+converges, and no operating point of the run of commit 44777b1 came from the fallback.

@@ -321,7 +321,7 @@ covers it.
      - The model takes its DAC level from the cell outputs and trim[2:0], and the logic bench checks
        the cells against the decode of trim on every cycle.
      - Row ``logic_bench`` with the ±9 mV sweep, and the planted fault
-       tests/faults/cal_therm_top_cell.patch, which it catches (19 failures by hand on the RTL).
+       tests/faults/cal_therm_top_cell.patch, which it catches (19 failures in CI of commit 44777b1).
    * - Q5
      - A kick re-armed by the supply check z, which trips near 2.5 V, would stay armed through the
        2.10 to 2.35 V band and chatter on.
@@ -345,7 +345,7 @@ project, and must turn the named row from met to failed.
      - Caught by
    * - tests/faults/trimdac_top_cell_swapped.patch
      - The top unary cell's switches land on the wrong summing nodes, so its 8 units steer against
-       the others and the span above mid-code falls to about half (4.14 mV at tt_3v3_27c by hand).
+       the others and the span above mid-code falls to about half (4.14 to 4.20 mV in CI).
      - Row ``dac_span`` (dac bench)
    * - tests/faults/feedback_cap_on_input.patch
      - The p side's C_f is drawn across R_in instead of R_f. It moves the model's fitted summing-node

@@ -55,7 +55,7 @@ flow's from the routed logic.
 | Closed-loop gain error, 10 samples each | reported | −0.169 to +0.227 % | −0.196 to +0.235 % | −0.165 to +0.225 % | whole |
 | Output common mode from vcm, nominal | reported | −2.8 mV | −12.5 mV | +7.7 mV | whole |
 | Output common mode from vcm, 10 samples each | reported | −36.3 to +39.2 mV | −46.0 to +30.2 mV | −25.5 to +48.1 mV | whole |
-| Trim DAC span, each direction, nominal | ≥ 8 mV | 8.416 | 8.539 | 8.454 | dac |
+| Trim DAC span, each direction, nominal | ≥ 8 mV | 8.416 | 8.538 | 8.453 | dac |
 | Largest trim DAC step, nominal | ≤ 0.3 mV | 0.2674 | 0.2713 | 0.2685 | dac |
 | Trim DAC span, 10 samples each: least, and mean − limit in σ | ≥ 8 mV (project row) | 8.353, 6.4σ | 8.452, 7.1σ | 8.403, 8.2σ | dac |
 | Trim DAC span, 30 samples each (make record-dac): least, and mean − limit in σ | ≥ 8 mV | 8.171, 4.64σ | 8.257, 5.17σ | 8.237, 5.74σ | dac |
@@ -116,22 +116,23 @@ across R_in (in the schematic and the layout alike) by the model's agreement and
 network's own row, the top unary cell's swapped switches by the DAC span, a decode that never turns on the top cell by
 the logic bench, and the drain short of stage1 by LVS.
 
-All figures are from the CI run of commit d4e5af5 on 2026-12-26 (`HOME=$(mktemp -d) CI=true bash
+All figures are from the CI run of commit 44777b1 on 2026-12-26 (`HOME=$(mktemp -d) CI=true bash
 .ci/run` on a fresh clone with the specification's folder beside it, which runs `signoff run` on each
-configuration in `make -j4 check`; exit 0 in 16 min 14 s on 8 cores, every configuration SIGNOFF
-PASS, 486 tests passed). Every operating point of the transistor benches converges in ngspice's own
+configuration in `make -j4 check`; exit 0 in 21 min 44 s on 8 cores, every configuration SIGNOFF
+PASS, 505 tests passed). Every operating point of the transistor benches converges in ngspice's own
 operating-point analysis, from node sets of a converged state. The model bench's closed-loop deck
 still takes each of its operating points from a transient (`optran`), because it visits states that
 those node sets do not reach, codes 0 and 63 and the outputs on the rails. The benchmarks give the
-cost of each bench. The model's agreement is 1.45, 1.61 and 0.09 % (model 69.8,
-101.1 and 62.6 ns against the transistors' 68.8, 102.7 and 62.7 ns), and the C_f planted across R_in
-gives 22.5, 29.9 and 16.0 %. The known-offset case of signoff/tatfda_r1.toml (schematics, +1.26 mV
-on the inp device, tt_3v3_27c) gives 0.067 mV after trim. The crossings of the specification's
-ranges, rerun on the drawn signal path, are in the crossings table, and the records on the model in
-the records. The full table of every row at every corner is written by each
-signoff run to `build/signoff/tatfda/spec/table.md`. signoff/pending lists what is not met or not
-built. It holds two rows, both outside CI: at the crossing ff, 3.6 V, −20 °C the model settles 18.2 %
-apart from the transistors, and at ff, 3.0 V, 85 °C the model bench gives no figure.
+cost of each bench. The model's agreement is 1.47, 1.59 and 0.08 % (model 69.8, 101.0 and 62.6 ns
+against the transistors' 68.8, 102.7 and 62.7 ns), and the C_f planted across R_in gives 16.0 to
+29.9 %. The known-offset case of signoff/tatfda_r1.toml (schematics, +1.26 mV on the
+inp device, tt_3v3_27c) gives 0.063 mV after trim. The crossings of the specification's ranges,
+rerun on the segmented trim DAC, are in the crossings table, and the records on the model in the
+records. The full table of every row at every corner is written by each signoff run to
+`build/signoff/tatfda/spec/table.md`. signoff/pending lists what is not met or not built. It holds
+three rows, all outside CI: the model's agreement at the crossings ff, 3.6 V, −20 °C (no figure) and
+ff, 3.0 V, 85 °C (19.9 %), and one of three mismatch samples at ss_3v0_m20c whose 100 µs supply ramp
+stops with a time step too small after the trim DAC's cell nodes rise above avdd.
 
 ## Use
 
