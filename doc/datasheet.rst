@@ -136,7 +136,7 @@ Conditions of use
 Characteristics
 ---------------
 
-.. list-table:: Characteristics, from the CI run of commit d4e5af5 on 2026-12-26
+.. list-table:: Characteristics, from the CI run of commit 44777b1 on 2026-12-26
    :header-rows: 1
 
    * - Figure

@@ -283,7 +283,9 @@ covers it.
        is planned after the two modes.
      - Row ``thd_mismatch`` at tt_3v3_27c and ss_3v0_m20c, 10 samples each. In the CI run of commit
        d4e5af5 the worst sample at ss_3v0_m20c gave −91.40 dBc (HD2 up to −95.3 dBc), met with
-       1.4 dB left, and at tt_3v3_27c −96.74 dBc.
+       1.4 dB left, and at tt_3v3_27c −96.74 dBc. In the CI run of commit 44777b1, whose changed
+       netlist draws other values for the same samples, the worst were −91.15 dBc at ss_3v0_m20c
+       (HD2 up to −95.0 dBc) and −95.2 dBc at tt_3v3_27c.
    * - Q1
      - bias_ok was NOR(kick, zb), which equals xb AND y AND z only while the kick follows the
        detector, so a kick held low (latched, or in power-down) would leave bias_ok high with the
