@@ -323,9 +323,14 @@ is back on plain trap. Gear still stops at tt_3v3_27c and ss_3v0_m20c.
 
 One of three mismatch samples at ss_3v0_m20c (sample 1) still stops at 65.06 µs. In that run every
 unary cell's common node rises to 5.76 V at 62.35 µs, with avdd at 1.87 V, while the gate line
-rises from 0.72 to 0.92 V and every cell's steering switch has less than 0.9 V of gate drive. The
-likely cause, not yet shown, is the channel charge of the eight long units drawn through their
-drains from a node that no switch holds. It is listed as open.
+rises from 0.72 to 0.92 V. The units then carry only 4 to 37 nA out of the node and the conducting
+steering switch stops conducting, because an NMOS switch can pull its cell node up to its gate less
+a threshold but never down. The node's own capacitance is a few tens of fF, so the channel charge
+that the eight long units draw through their drains while their gates rise is enough to lift it by
+volts. In a scratch copy of that run the gate line was held at ground until avdd reached 2.5 V: the
+ramp then ran through, but at the release the cell nodes rose to 9.4 V, 7 V above avdd, so the hold
+moves the fault and does not remove it. The cell nodes need a path that holds them at the summing
+nodes in both directions, such as PMOS steering switches, and the item stays open until then.
 
 Count that read a node of the same name
 ---------------------------------------
