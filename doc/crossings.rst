@@ -16,9 +16,7 @@ run on commit 0d065fb, with the segmented trim DAC and the bias cell's new detec
 build/crossings.toml is signoff/tatfda.toml with the six corners below added. psrr has rows under
 mismatch only, so it gave no nominal run, and its row below, with those of stage1, stage2 and the
 feedback network alone, is from commit baf292d, run the same way with each drawn block's
-configuration extended. Those blocks have not changed since. The trim DAC's steering switches
-became PMOS after 0d065fb, so the dac and startup benches were run again on commit 0d0fde9 with the
-same command, and their rows below come from that run. One run on 0d065fb reached its
+configuration extended. Those blocks have not changed since. One run on 0d065fb reached its
 operating point only through ngspice's transient fallback, the loop bench at ss_3v0_85c, whose
 state check then passed; every other operating point converged in ngspice's own analysis.
 
@@ -158,7 +156,7 @@ state check then passed; every other operating point converged in ngspice's own 
      - 0.27
      - 0.40
      - 0.98
-     - 1.30
+     - 1.31
    * - Start-up after a 100 µs ramp (µs)
      - ≤ 5, project aim ≤ 2
      - 0.00
@@ -193,20 +191,20 @@ state check then passed; every other operating point converged in ngspice's own 
      - 0.00
    * - Trim DAC span (mV)
      - ≥ 8
-     - 8.650
-     - 8.278
-     - 8.582
-     - 8.314
-     - 8.596
-     - 8.560
+     - 8.645
+     - 8.239
+     - 8.579
+     - 8.297
+     - 8.585
+     - 8.552
    * - Largest trim DAC step (mV)
      - ≤ 0.3
-     - 0.2748
-     - 0.2630
-     - 0.2728
-     - 0.2645
-     - 0.2732
-     - 0.2721
+     - 0.2746
+     - 0.2618
+     - 0.2725
+     - 0.2636
+     - 0.2727
+     - 0.2717
    * - Calibration time (µs)
      - ≤ 16
      - 12.63

@@ -342,7 +342,7 @@ closed-loop output offset was at most 0.37 mV. THD is set by HD3 at every corner
 to −95.0 dBc over those at ss_3v0_m20c, whose worst sample gives −91.2 dBc. Over CI's 10 samples
 the trim DAC's largest step lies 6.6σ of its spread from the limit at ss_3v0_m20c and the span 6.4σ
 from its limit at tt_3v3_27c. The 30-sample record, whose first 10 samples are CI's, gives 6.2σ and
-4.78σ, and is the figure to trust. The output common mode is the figure that the CMFB's ±0.75 V input range costs: its
+4.64σ, and is the figure to trust. The output common mode is the figure that the CMFB's ±0.75 V input range costs: its
 transconductance is about 200 µS, so the mismatch of the mirrors around the tail moves the outputs
 by about 20 mV sigma.
 

@@ -161,7 +161,7 @@ covers it.
      - Closed with P2: bits 3 to 5 as seven unary cells of 8 units, units of 1 µm by 80 µm, the gate
        line driven through a source follower, and V_u centred between the two limits.
      - Rows ``dac_step_mismatch`` and ``dac_span_mismatch``, 10 samples at every corner in CI, and
-       ``make record-dac`` with 30 samples at every corner (the records): 6.19σ and 4.78σ.
+       ``make record-dac`` with 30 samples at every corner (the records): 6.21σ and 4.64σ.
    * - M2
      - THD, the first figure of an ADC driver, had no row. A run after calibration with 3 Vpp
        differential at 100 kHz into 2 pF per side gave −98 dBc at tt_3v3_27c, HD3 dominant.
@@ -237,13 +237,12 @@ covers it.
        ss_3v0_m20c from 1.36 to 3.78 µs.
      - serious
      - Bits 3 to 5 become seven unary cells of 8 units, decoded in the logic and each switched
-       through its own level shifter and PMOS steering switches, with units of 1 µm by 80 µm and r_d
-       of 364 µm. A source
+       through its own level shifter, with units of 1 µm by 80 µm and r_d of 364 µm. A source
        follower from the 16-unit reference drives the gate line, whose time constant on the
        reference's own gm had grown to about 0.7 µs (see the design failures).
      - Rows ``dac_step_mismatch`` and ``dac_span_mismatch``, 10 samples at every corner in CI. The
-       30-sample record on commit 0d0fde9 puts the largest step 6.19σ (ss_3v0_m20c) and the least
-       span 4.78σ (tt_3v3_27c) from their limits (the records).
+       30-sample record on commit 0d065fb puts the largest step 6.21σ (ss_3v0_m20c) and the least
+       span 4.64σ (tt_3v3_27c) from their limits (the records).
    * - P3
      - signoff/tatfda_feedback.toml held two rows on the feedback network, the magnitude and the
        phase of β at 30 MHz.
@@ -255,7 +254,7 @@ covers it.
    * - P4
      - ``make record-dac`` had not been run on any tree.
      - minor
-     - Run on the landed DAC, commit 0d0fde9.
+     - Run on the landed DAC, commit 0d065fb.
      - The records (Trim DAC under mismatch): mean, σ, worst and margin of step and span at each
        corner, and the README's table.
    * - P5

@@ -58,9 +58,9 @@ flow's from the routed logic.
 | Trim DAC span, each direction, nominal | ≥ 8 mV | 8.416 | 8.538 | 8.453 | dac |
 | Largest trim DAC step, nominal | ≤ 0.3 mV | 0.2674 | 0.2713 | 0.2685 | dac |
 | Trim DAC span, 10 samples each: least, and mean − limit in σ | ≥ 8 mV (project row) | 8.353, 6.4σ | 8.452, 7.1σ | 8.403, 8.2σ | dac |
-| Trim DAC span, 30 samples each (make record-dac): least, and mean − limit in σ | ≥ 8 mV | 8.184, 4.78σ | 8.265, 5.25σ | 8.256, 5.97σ | dac |
+| Trim DAC span, 30 samples each (make record-dac): least, and mean − limit in σ | ≥ 8 mV | 8.171, 4.64σ | 8.257, 5.17σ | 8.237, 5.74σ | dac |
 | Largest trim DAC step, 10 samples each: worst, and limit − mean in σ | ≤ 0.3 mV (project row) | 0.2796, 8.5σ | 0.2843, 6.6σ | 0.2799, 8.8σ | dac |
-| Largest trim DAC step, 30 samples each (make record-dac): worst, and limit − mean in σ | ≤ 0.3 mV | 0.2800, 8.0σ | 0.2844, 6.2σ | 0.2807, 8.4σ | dac |
+| Largest trim DAC step, 30 samples each (make record-dac): worst, and limit − mean in σ | ≤ 0.3 mV | 0.2796, 8.2σ | 0.2843, 6.2σ | 0.2799, 8.7σ | dac |
 | Smallest trim DAC step, 10 samples at tt | ≥ 0 mV | 0.2593 |  |  | dac |
 | THD, 3 Vpp differential at 100 kHz, nominal | ≤ −90 dBc (project row) | −98.0 | −93.4 | −101.4 | thd |
 | THD, 10 samples each at tt and ss (HD2 at most −99.7 and −95.0, HD3 at most −97.1 and −92.6) | ≤ −90 dBc (project row) | −95.2 worst | −91.2 worst |  | thd |
@@ -75,8 +75,8 @@ flow's from the routed logic.
 
 The trim DAC decodes bits 3 to 5 into seven unary cells of 8 units, so its largest step and least
 span keep more than 4.5σ of their spread from the limits. ``make record-dac`` with 30 samples a
-corner on commit 0d0fde9 puts the least span 4.78σ from its limit at tt_3v3_27c and the largest step
-6.19σ from its limit at ss_3v0_m20c (the records); its first 10 samples are those of CI. The bias
+corner on commit 0d065fb puts the least span 4.64σ from its limit at tt_3v3_27c and the largest step
+6.21σ from its limit at ss_3v0_m20c (the records); its first 10 samples are those of CI. The bias
 cell's start-up kick falls exactly once on either ramp at every corner and at every crossing of the
 specification's ranges, and the DAC's gate line is within 0.01 % of its final value at the first
 trial that can switch cells.
