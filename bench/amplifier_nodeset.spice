@@ -29,11 +29,11 @@
 + v(xamp.xstage2.zp)={vdd-1.03}
 
 * trim dac
-.nodeset v(xamp.xtrim.cell0)={vdd-0.38} v(xamp.xtrim.cell1)={vdd-0.38}
-+ v(xamp.xtrim.cell2)={vdd-0.38} v(xamp.xtrim.cell_shift)={vdd} v(xamp.xtrim.drive)=1.03
-+ v(xamp.xtrim.unary0)={vdd-0.38} v(xamp.xtrim.unary1)={vdd-0.38} v(xamp.xtrim.unary2)={vdd-0.38}
-+ v(xamp.xtrim.unary3)={vdd-0.38} v(xamp.xtrim.unary4)={vdd-0.38} v(xamp.xtrim.unary5)={vdd-0.38}
-+ v(xamp.xtrim.unary6)={vdd-0.38}
+.nodeset v(xamp.xtrim.cell0)={vdd-0.96} v(xamp.xtrim.cell1)={vdd-0.98}
++ v(xamp.xtrim.cell2)={vdd-1.01} v(xamp.xtrim.cell_shift)={vdd-0.95} v(xamp.xtrim.drive)=1.03
++ v(xamp.xtrim.unary0)={vdd-1.04} v(xamp.xtrim.unary1)={vdd-1.04} v(xamp.xtrim.unary2)={vdd-1.04}
++ v(xamp.xtrim.unary3)={vdd-1.04} v(xamp.xtrim.unary4)={vdd-1.04} v(xamp.xtrim.unary5)={vdd-1.04}
++ v(xamp.xtrim.unary6)={vdd-1.04}
 + v(xamp.xtrim.dref)=2.25 v(xamp.xtrim.mirror)=0.73 v(xamp.xtrim.nbias)=1.21
 + v(xamp.xtrim.pbias)={vdd-0.80} v(xamp.xtrim.sense)=0.30 v(xamp.xtrim.tail)=1.68
 + v(xamp.xtrim.tap2)=0.90 v(xamp.xtrim.tap3)=0.60 v(xamp.xtrim.vref)=0.30

@@ -73,12 +73,12 @@ already up.
 
 The trim DAC puts (2c − 63)·V_u at the amplifier's input, with V_u = I_u/gm1. Bits 0 to 2 switch
 cells of 1, 2 and 4 units, and the logic decodes bits 3 to 5 into seven unary cells of 8 units, each
-switched through its own level shifter and a pair of PMOS steering switches, so a carry such as 31
-to 32 swaps one cell for 7 units instead of 32 units for 31. Every unit is an NMOS device of its
-own. I_u is set by a fraction of vcm across an rppd resistor and mirrored into a 16-unit reference,
-whose drain drives the units' common gate line through a source follower. gm1 follows 1/R_B of the
-beta multiplier, whose NMOS core runs at the input pair's current per square, so V_u is set by a
-ratio of two rppd resistors and holds within 2 % over the three corners (0.134 mV at tt_3v3_27c).
+switched through its own level shifter, so a carry such as 31 to 32 swaps one cell for 7 units
+instead of 32 units for 31. Every unit is an NMOS device of its own. I_u is set by a fraction of vcm
+across an rppd resistor and mirrored into a 16-unit reference, whose drain drives the units' common
+gate line through a source follower. gm1 follows 1/R_B of the beta multiplier, whose NMOS core runs
+at the input pair's current per square, so V_u is set by a ratio of two rppd resistors and holds
+within 2 % over the three corners (0.134 mV at tt_3v3_27c).
 
 Ports
 -----

@@ -321,18 +321,16 @@ at tt_3v3_27c at 47.7 µs (avdd 1.57 V), where the amplifier's loop first closes
 DAC, plain trap runs the 100 µs ramp through at the three corners and at that crossing, so the bench
 is back on plain trap. Gear still stops at tt_3v3_27c and ss_3v0_m20c.
 
-One of three mismatch samples at ss_3v0_m20c (sample 1) still stopped at 65.06 µs. In that run every
-unary cell's common node rose to 5.76 V at 62.35 µs, with avdd at 1.87 V, while the gate line rose
-from 0.72 to 0.92 V. The units then carried only 4 to 37 nA out of the node and the conducting
-steering switch stopped conducting, because an NMOS switch can pull its cell node up to its gate less
+One of three mismatch samples at ss_3v0_m20c (sample 1) still stops at 65.06 µs. In that run every
+unary cell's common node rises to 5.76 V at 62.35 µs, with avdd at 1.87 V, while the gate line
+rises from 0.72 to 0.92 V. The units then carry only 4 to 37 nA out of the node and the conducting
+steering switch stops conducting, because an NMOS switch can pull its cell node up to its gate less
 a threshold but never down. The node's own capacitance is a few tens of fF, so the channel charge
-that the eight long units draw through their drains while their gates rise lifted it by volts; the
-nominal runs at ss_3v0_m20c showed the same, 4.0 V above avdd on the slow ramp and 8.7 V on the fast
-one. Holding the gate line at ground until avdd reached 2.5 V let the ramp through, but at the
-release the cell nodes rose to 9.4 V, so the hold only moved the fault. The steering switches are
-now PMOS, which hold a cell node at its summing node in both directions, and its junction to the
-well catches it near avdd while the supply is too low for any switch. The cell nodes then stay within
-0.36 V of avdd on the fast ramp at ss_3v0_m20c, and every mismatch sample's slow ramp runs through.
+that the eight long units draw through their drains while their gates rise is enough to lift it by
+volts. In a scratch copy of that run the gate line was held at ground until avdd reached 2.5 V: the
+ramp then ran through, but at the release the cell nodes rose to 9.4 V, 7 V above avdd, so the hold
+moves the fault and does not remove it. The cell nodes need a path that holds them at the summing
+nodes in both directions, such as PMOS steering switches, and the item stays open until then.
 
 Count that read a node of the same name
 ---------------------------------------

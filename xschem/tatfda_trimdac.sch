@@ -216,119 +216,117 @@ C {lab_pin.sym} 4000 430 0 1 {name=l112 lab=dref}
 T {2 pF sets the loop's crossover
 near 1 MHz, below the line's pole,
 and holds dref at avdd during the ramp} 4060 420 0 0 0.2 0.2 {}
-T {steering switches, pmos, small to keep capacitance off xp and xn} 0 860 0 0 0.4 0.4 {}
-T {a pmos switch holds its cell node at the summing node both ways; an nmos one only pulls the node up,
-and at start-up the channel charge that the long units draw through their drains lifted open cell nodes volts above avdd} 0 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MSN0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {steering switches, small to keep capacitance off xp and xn; each cascodes its cell while on} 0 860 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MSN0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l113 lab=xn}
-C {lab_pin.sym} -20 1000 0 0 {name=l114 lab=b0b}
+C {lab_pin.sym} -20 1000 0 0 {name=l114 lab=b0}
 C {lab_pin.sym} 20 1030 0 1 {name=l115 lab=cell0}
-C {lab_pin.sym} 20 1000 0 1 {name=l116 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MSP0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1000 0 1 {name=l116 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MSP0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l117 lab=xp}
-C {lab_pin.sym} -20 1200 0 0 {name=l118 lab=b0}
+C {lab_pin.sym} -20 1200 0 0 {name=l118 lab=b0b}
 C {lab_pin.sym} 20 1230 0 1 {name=l119 lab=cell0}
-C {lab_pin.sym} 20 1200 0 1 {name=l120 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1000 0 0 {name=MSN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1200 0 1 {name=l120 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1000 0 0 {name=MSN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 970 0 1 {name=l121 lab=xn}
-C {lab_pin.sym} 380 1000 0 0 {name=l122 lab=b1b}
+C {lab_pin.sym} 380 1000 0 0 {name=l122 lab=b1}
 C {lab_pin.sym} 420 1030 0 1 {name=l123 lab=cell1}
-C {lab_pin.sym} 420 1000 0 1 {name=l124 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MSP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1000 0 1 {name=l124 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MSP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l125 lab=xp}
-C {lab_pin.sym} 380 1200 0 0 {name=l126 lab=b1}
+C {lab_pin.sym} 380 1200 0 0 {name=l126 lab=b1b}
 C {lab_pin.sym} 420 1230 0 1 {name=l127 lab=cell1}
-C {lab_pin.sym} 420 1200 0 1 {name=l128 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1000 0 0 {name=MSN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1200 0 1 {name=l128 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=MSN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 1 {name=l129 lab=xn}
-C {lab_pin.sym} 780 1000 0 0 {name=l130 lab=b2b}
+C {lab_pin.sym} 780 1000 0 0 {name=l130 lab=b2}
 C {lab_pin.sym} 820 1030 0 1 {name=l131 lab=cell2}
-C {lab_pin.sym} 820 1000 0 1 {name=l132 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=MSP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1000 0 1 {name=l132 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MSP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l133 lab=xp}
-C {lab_pin.sym} 780 1200 0 0 {name=l134 lab=b2}
+C {lab_pin.sym} 780 1200 0 0 {name=l134 lab=b2b}
 C {lab_pin.sym} 820 1230 0 1 {name=l135 lab=cell2}
-C {lab_pin.sym} 820 1200 0 1 {name=l136 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MTN0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1200 0 1 {name=l136 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=MTN0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=l137 lab=xn}
-C {lab_pin.sym} 1180 1000 0 0 {name=l138 lab=t0b}
+C {lab_pin.sym} 1180 1000 0 0 {name=l138 lab=t0}
 C {lab_pin.sym} 1220 1030 0 1 {name=l139 lab=unary0}
-C {lab_pin.sym} 1220 1000 0 1 {name=l140 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MTP0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1000 0 1 {name=l140 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MTP0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l141 lab=xp}
-C {lab_pin.sym} 1180 1200 0 0 {name=l142 lab=t0}
+C {lab_pin.sym} 1180 1200 0 0 {name=l142 lab=t0b}
 C {lab_pin.sym} 1220 1230 0 1 {name=l143 lab=unary0}
-C {lab_pin.sym} 1220 1200 0 1 {name=l144 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1000 0 0 {name=MTN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1200 0 1 {name=l144 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1000 0 0 {name=MTN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 970 0 1 {name=l145 lab=xn}
-C {lab_pin.sym} 1580 1000 0 0 {name=l146 lab=t1b}
+C {lab_pin.sym} 1580 1000 0 0 {name=l146 lab=t1}
 C {lab_pin.sym} 1620 1030 0 1 {name=l147 lab=unary1}
-C {lab_pin.sym} 1620 1000 0 1 {name=l148 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1200 0 0 {name=MTP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1000 0 1 {name=l148 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MTP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 1 {name=l149 lab=xp}
-C {lab_pin.sym} 1580 1200 0 0 {name=l150 lab=t1}
+C {lab_pin.sym} 1580 1200 0 0 {name=l150 lab=t1b}
 C {lab_pin.sym} 1620 1230 0 1 {name=l151 lab=unary1}
-C {lab_pin.sym} 1620 1200 0 1 {name=l152 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1000 0 0 {name=MTN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1200 0 1 {name=l152 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1000 0 0 {name=MTN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 970 0 1 {name=l153 lab=xn}
-C {lab_pin.sym} 1980 1000 0 0 {name=l154 lab=t2b}
+C {lab_pin.sym} 1980 1000 0 0 {name=l154 lab=t2}
 C {lab_pin.sym} 2020 1030 0 1 {name=l155 lab=unary2}
-C {lab_pin.sym} 2020 1000 0 1 {name=l156 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1200 0 0 {name=MTP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1000 0 1 {name=l156 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MTP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l157 lab=xp}
-C {lab_pin.sym} 1980 1200 0 0 {name=l158 lab=t2}
+C {lab_pin.sym} 1980 1200 0 0 {name=l158 lab=t2b}
 C {lab_pin.sym} 2020 1230 0 1 {name=l159 lab=unary2}
-C {lab_pin.sym} 2020 1200 0 1 {name=l160 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1000 0 0 {name=MTN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1200 0 1 {name=l160 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1000 0 0 {name=MTN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 970 0 1 {name=l161 lab=xn}
-C {lab_pin.sym} 2380 1000 0 0 {name=l162 lab=t3b}
+C {lab_pin.sym} 2380 1000 0 0 {name=l162 lab=t3}
 C {lab_pin.sym} 2420 1030 0 1 {name=l163 lab=unary3}
-C {lab_pin.sym} 2420 1000 0 1 {name=l164 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1200 0 0 {name=MTP3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1000 0 1 {name=l164 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1200 0 0 {name=MTP3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 1 {name=l165 lab=xp}
-C {lab_pin.sym} 2380 1200 0 0 {name=l166 lab=t3}
+C {lab_pin.sym} 2380 1200 0 0 {name=l166 lab=t3b}
 C {lab_pin.sym} 2420 1230 0 1 {name=l167 lab=unary3}
-C {lab_pin.sym} 2420 1200 0 1 {name=l168 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1000 0 0 {name=MTN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1200 0 1 {name=l168 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1000 0 0 {name=MTN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 970 0 1 {name=l169 lab=xn}
-C {lab_pin.sym} 2780 1000 0 0 {name=l170 lab=t4b}
+C {lab_pin.sym} 2780 1000 0 0 {name=l170 lab=t4}
 C {lab_pin.sym} 2820 1030 0 1 {name=l171 lab=unary4}
-C {lab_pin.sym} 2820 1000 0 1 {name=l172 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1200 0 0 {name=MTP4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1000 0 1 {name=l172 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1200 0 0 {name=MTP4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1170 0 1 {name=l173 lab=xp}
-C {lab_pin.sym} 2780 1200 0 0 {name=l174 lab=t4}
+C {lab_pin.sym} 2780 1200 0 0 {name=l174 lab=t4b}
 C {lab_pin.sym} 2820 1230 0 1 {name=l175 lab=unary4}
-C {lab_pin.sym} 2820 1200 0 1 {name=l176 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1000 0 0 {name=MTN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1200 0 1 {name=l176 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1000 0 0 {name=MTN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 970 0 1 {name=l177 lab=xn}
-C {lab_pin.sym} 3180 1000 0 0 {name=l178 lab=t5b}
+C {lab_pin.sym} 3180 1000 0 0 {name=l178 lab=t5}
 C {lab_pin.sym} 3220 1030 0 1 {name=l179 lab=unary5}
-C {lab_pin.sym} 3220 1000 0 1 {name=l180 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1200 0 0 {name=MTP5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 1000 0 1 {name=l180 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1200 0 0 {name=MTP5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 1170 0 1 {name=l181 lab=xp}
-C {lab_pin.sym} 3180 1200 0 0 {name=l182 lab=t5}
+C {lab_pin.sym} 3180 1200 0 0 {name=l182 lab=t5b}
 C {lab_pin.sym} 3220 1230 0 1 {name=l183 lab=unary5}
-C {lab_pin.sym} 3220 1200 0 1 {name=l184 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 1000 0 0 {name=MTN6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 1200 0 1 {name=l184 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1000 0 0 {name=MTN6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 970 0 1 {name=l185 lab=xn}
-C {lab_pin.sym} 3580 1000 0 0 {name=l186 lab=t6b}
+C {lab_pin.sym} 3580 1000 0 0 {name=l186 lab=t6}
 C {lab_pin.sym} 3620 1030 0 1 {name=l187 lab=unary6}
-C {lab_pin.sym} 3620 1000 0 1 {name=l188 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 1200 0 0 {name=MTP6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 1000 0 1 {name=l188 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1200 0 0 {name=MTP6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 1170 0 1 {name=l189 lab=xp}
-C {lab_pin.sym} 3580 1200 0 0 {name=l190 lab=t6}
+C {lab_pin.sym} 3580 1200 0 0 {name=l190 lab=t6b}
 C {lab_pin.sym} 3620 1230 0 1 {name=l191 lab=unary6}
-C {lab_pin.sym} 3620 1200 0 1 {name=l192 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 1000 0 0 {name=MSS1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 1200 0 1 {name=l192 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 1000 0 0 {name=MSS1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 970 0 1 {name=l193 lab=xp}
-C {lab_pin.sym} 3980 1000 0 0 {name=l194 lab=shiftb}
+C {lab_pin.sym} 3980 1000 0 0 {name=l194 lab=shift}
 C {lab_pin.sym} 4020 1030 0 1 {name=l195 lab=cell_shift}
-C {lab_pin.sym} 4020 1000 0 1 {name=l196 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 1200 0 0 {name=MSS0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 1000 0 1 {name=l196 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 1200 0 0 {name=MSS0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 1170 0 1 {name=l197 lab=avdd}
-C {lab_pin.sym} 3980 1200 0 0 {name=l198 lab=shift}
+C {lab_pin.sym} 3980 1200 0 0 {name=l198 lab=shiftb}
 C {lab_pin.sym} 4020 1230 0 1 {name=l199 lab=cell_shift}
-C {lab_pin.sym} 4020 1200 0 1 {name=l200 lab=avdd}
+C {lab_pin.sym} 4020 1200 0 1 {name=l200 lab=avss}
 T {parks the shift cell on avdd} 4060 1220 0 0 0.2 0.2 {}
 T {wire loads} 0 1360 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=C3 model=cparasitic C=16f spiceprefix=X}

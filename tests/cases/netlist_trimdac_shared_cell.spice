@@ -188,28 +188,28 @@ XMT6[0] unary6 nbias avss avss sg13_hv_nmos w=1u l=80u ng=1 m=1
 XMH avdd dref nbias avss sg13_hv_nmos w=20u l=1u ng=2 m=1
 XMHS nbias nbias avss avss sg13_hv_nmos w=4u l=4u ng=1 m=1
 XC2 avdd dref cap_cmim w=36u l=36u m=1
-XMSN0 cell0 b0b xn avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMSP0 cell0 b0 xp avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMSN1 cell1 b1b xn avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMSP1 cell1 b1 xp avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMSN2 cell2 b2b xn avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMSP2 cell2 b2 xp avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMTN0 unary0 t0b xn avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMTP0 unary0 t0 xp avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMTN1 unary1 t1b xn avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMTP1 unary1 t1 xp avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMTN2 unary2 t2b xn avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMTP2 unary2 t2 xp avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMTN3 unary3 t3b xn avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMTP3 unary3 t3 xp avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMTN4 unary4 t4b xn avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMTP4 unary4 t4 xp avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMTN5 unary5 t5b xn avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMTP5 unary5 t5 xp avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMTN6 unary6 t6b xn avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMTP6 unary6 t6 xp avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMSS1 cell_shift shiftb xp avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XMSS0 cell_shift shift avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+XMSN0 xn b0 cell0 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMSP0 xp b0b cell0 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMSN1 xn b1 cell1 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMSP1 xp b1b cell1 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMSN2 xn b2 cell2 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMSP2 xp b2b cell2 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMTN0 xn t0 unary0 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMTP0 xp t0b unary0 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMTN1 xn t1 unary1 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMTP1 xp t1b unary1 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMTN2 xn t2 unary2 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMTP2 xp t2b unary2 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMTN3 xn t3 unary3 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMTP3 xp t3b unary3 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMTN4 xn t4 unary4 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMTP4 xp t4b unary4 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMTN5 xn t5 unary5 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMTP5 xp t5b unary5 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMTN6 xn t6 unary6 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMTP6 xp t6b unary6 avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMSS1 xp shift cell_shift avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMSS0 avdd shiftb cell_shift avss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XC3 xp avss cparasitic C=16f
 XC4 xn avss cparasitic C=16f
 XC5 nbias avss cparasitic C=25f
