@@ -329,8 +329,14 @@ a threshold but never down. The node's own capacitance is a few tens of fF, so t
 that the eight long units draw through their drains while their gates rise is enough to lift it by
 volts. In a scratch copy of that run the gate line was held at ground until avdd reached 2.5 V: the
 ramp then ran through, but at the release the cell nodes rose to 9.4 V, 7 V above avdd, so the hold
-moves the fault and does not remove it. The cell nodes need a path that holds them at the summing
-nodes in both directions, such as PMOS steering switches, and the item stays open until then.
+moves the fault and does not remove it. The nominal runs at ss_3v0_m20c show the same rise, 4.0 V
+above avdd on the slow ramp and 8.7 V on the fast one. PMOS steering switches, which hold a cell
+node at its summing node in both directions, kept the cell nodes within 0.36 V of avdd and ran all
+three samples' slow ramps through, with start-up and the DAC's margins unchanged (4.78σ and 6.19σ
+over 30 samples). In CI (commit 9ea7847), though, the whole bench's sample 5 at ff_3v6_85c stopped
+0.197 µs into its ramp with a time step too small while the level shifters resolved at avdd 0.7 V,
+and the planted C_f fault's model bench found no transient operating point at tt_3v3_27c, so the
+fault check failed. The PMOS switches were taken out again, and the item stays open.
 
 Count that read a node of the same name
 ---------------------------------------
