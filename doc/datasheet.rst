@@ -614,6 +614,9 @@ Notes
 - The trim DAC's gate line is driven by a source follower from its reference. After a 1 µs ramp it
   is within 0.015 % of its final current 12 clock cycles after bias_ok, the first trial that can
   switch cells, at every corner and crossing (startup bench).
+- During start-up the trim DAC's cell nodes rise up to 8.7 V above avdd in simulation, for about
+  0.3 µs, while the gate line comes up and the NMOS steering switches cannot pull them down. This
+  exceeds the HV devices' 3.0 V limits and is an open item of the design.
 
 Curves
 ------

@@ -79,7 +79,10 @@ corner on commit 0d065fb puts the least span 4.64σ from its limit at tt_3v3_27c
 6.21σ from its limit at ss_3v0_m20c (the records); its first 10 samples are those of CI. The bias
 cell's start-up kick falls exactly once on either ramp at every corner and at every crossing of the
 specification's ranges, and the DAC's gate line is within 0.01 % of its final value at the first
-trial that can switch cells.
+trial that can switch cells. During start-up, though, the DAC's cell nodes rise up to 8.7 V above
+avdd in simulation, lifted by the channel charge of the units while no NMOS steering switch can pull
+them down, and one mismatch sample's slow ramp stops there. That is open (design failures,
+signoff/pending).
 
 The nominal step settles in 65 to 101 ns. settle_ns reads the output against −1 times the change at
 the pins, so a sample whose feedback resistors leave more than 0.1 % of gain error prints the end of
