@@ -314,6 +314,10 @@ in the first and 5,885 s in the second, with the same deck.
      - 21 min 44 s
      - 135.7 min
      - 505 passed, every configuration SIGNOFF PASS
+   * - commit eddae6f
+     - 18 min 41 s
+     - 121.9 min
+     - 505 passed, every configuration SIGNOFF PASS
 
 In the run of commit b186fb5 the loop and dac benches at ss_3v0_m20c fell back to a transient
 operating point, because the node set of the DAC's reference drain followed avdd; from ground it

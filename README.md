@@ -122,7 +122,8 @@ the logic bench, and the drain short of stage1 by LVS.
 All figures are from the CI run of commit 44777b1 on 2026-12-26 (`HOME=$(mktemp -d) CI=true bash
 .ci/run` on a fresh clone with the specification's folder beside it, which runs `signoff run` on each
 configuration in `make -j4 check`; exit 0 in 21 min 44 s on 8 cores, every configuration SIGNOFF
-PASS, 505 tests passed). Every operating point of the transistor benches converges in ngspice's own
+PASS, 505 tests passed). The CI run of commit eddae6f, with the same circuits and benches and only
+documents changed, gave every figure equal (exit 0 in 18 min 41 s). Every operating point of the transistor benches converges in ngspice's own
 operating-point analysis, from node sets of a converged state. The model bench's closed-loop deck
 still takes each of its operating points from a transient (`optran`), because it visits states that
 those node sets do not reach, codes 0 and 63 and the outputs on the rails. The benchmarks give the
