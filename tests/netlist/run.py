@@ -60,15 +60,22 @@ def main():
             print(f"netlist test failed: tatfda_trimdac: {problem}")
         passed, failed = passed + (not found), failed + bool(found)
 
-    # a cell of shared units must be caught
-    case = os.path.join(ROOT, "tests", "cases", "netlist_trimdac_shared_cell.spice")
-    found = problems(open(case).read())
-    expected = ["XMT3 has m=8", "gate nbias into unary3: 1 unit devices, not 8"]
-    if sorted(found) == sorted(expected):
-        passed += 1
-    else:
-        failed += 1
-        print(f"netlist test failed: {os.path.basename(case)} gave {found}, expected {expected}")
+    # the same netlist with unary cell 3 written as one device of m=8, which must be caught
+    if os.path.exists(netlist):
+        shared = []
+        for line in open(netlist).read().splitlines():
+            if line.startswith("XMT3["):
+                if not any(entry.startswith("XMT3 ") for entry in shared):
+                    shared.append(re.sub(r"^XMT3\[\d+\]", "XMT3", line).replace("m=1", "m=8"))
+                continue
+            shared.append(line)
+        found = problems("\n".join(shared))
+        expected = ["XMT3 has m=8", "gate nbias into unary3: 1 unit devices, not 8"]
+        if sorted(found) == sorted(expected):
+            passed += 1
+        else:
+            failed += 1
+            print(f"netlist test failed: the shared cell 3 gave {found}, expected {expected}")
 
     print(f"netlist tests: {passed} passed, {failed} failed")
     with open(os.path.join(folder, "..", "netlist.passed"), "w") as handle:
