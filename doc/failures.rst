@@ -343,3 +343,27 @@ Count that read a node of the same name
 The first kick count kept its waveform in a vector named kick. When the named node was missing,
 ngspice took the saved node kick in its place and printed a count. The measure's own vectors now have
 names that no node of the benches has, and a missing waveform gives an error instead of a figure.
+
+Reference drain set from avdd
+-----------------------------
+The first node set of the trim DAC's reference drain, dref, was written from avdd, like the cell
+nodes. dref sits a follower's gate-source voltage above the gate line, so it follows ground: at
+ss_3v0_m20c it settles at 2.33 V against the 1.91 V set, and in CI the loop and dac benches there
+fell back to a transient operating point (12 of the dac runs). Set at 2.25 V from ground, every
+operating point of CI converges again with the same figures.
+
+Gate line read before the earliest calibration
+----------------------------------------------
+The startup bench first read the gate line 12 clock cycles after bias_ok. On the 100 µs ramp bias_ok
+rises up to 37 µs before the ramp ends, while avdd and with it the unit current are still rising, so
+the row read 2.1 % at ss_3v0_m20c for a line that had settled. rst_n is released once the supplies
+are in range, so the first trial can switch cells only 12 cycles after the later of bias_ok and the
+end of the ramp, and the bench now reads it there (a measure case with bias_ok before the ramp's end
+checks it).
+
+Model test tied to one parameter table
+--------------------------------------
+The model test compared the Verilator run of the model's top with a fixed line, code 28 and a
+residual of 0.0679 mV, which held only for the V_u of the former parameter table. After the table
+was refitted on the segmented DAC the residual was 0.0648 mV and the test failed. It now compares
+the Verilator run with the Icarus run of the same top.
