@@ -13,7 +13,9 @@ alter @izdp[acmag]=0.5
 alter @izdn[acmag]=-0.5
 ac dec 20 1k 1g
 let tv = -(ac1.v(jdp)-ac1.v(jdn))/(ac1.v(ampp)-ac1.v(ampn))
-let ti = -(ac2.i(vmdp)-ac2.i(vmdn))/(ac2.i(vzdp)-ac2.i(vzdn))
+* both currents are taken as leaving the injection node, toward the return and toward the gates, so
+* their ratio is positive; the gates draw enough current near the crossover for its sign to matter
+let ti = (ac2.i(vmdp)-ac2.i(vmdn))/(ac2.i(vzdp)-ac2.i(vzdn))
 let t = (tv*ti-1)/(tv+ti+2)
 let tmag = db(t)
 let tph = 180/pi*cph(t)
@@ -42,7 +44,7 @@ alter @izcp[acmag]=1
 alter @izcn[acmag]=1
 ac dec 20 1k 1g
 let tv = -(ac3.v(jcp)+ac3.v(jcn))/(ac3.v(senp)+ac3.v(senn))
-let ti = -(ac4.i(vmcp)+ac4.i(vmcn))/(ac4.i(vzcp)+ac4.i(vzcn))
+let ti = (ac4.i(vmcp)+ac4.i(vmcn))/(ac4.i(vzcp)+ac4.i(vzcn))
 let t = (tv*ti-1)/(tv+ti+2)
 let tmag = db(t)
 let tph = 180/pi*cph(t)
@@ -105,7 +107,7 @@ alter @izcp[acmag]=1
 alter @izcn[acmag]=1
 ac dec 20 1k 1g
 let tv = -(ac6.v(jcp)+ac6.v(jcn))/(ac6.v(senp)+ac6.v(senn))
-let ti = -(ac7.i(vmcp)+ac7.i(vmcn))/(ac7.i(vzcp)+ac7.i(vzcn))
+let ti = (ac7.i(vmcp)+ac7.i(vmcn))/(ac7.i(vzcp)+ac7.i(vzcn))
 let t = (tv*ti-1)/(tv+ti+2)
 let tmag = db(t)
 let tph = 180/pi*cph(t)

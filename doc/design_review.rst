@@ -8,7 +8,7 @@ and waveforms and reran them from a fresh clone, added L1 to L5. A review of the
 from a fresh clone with cases of its own, added M1 to M3, and a review of the plan beyond the
 specification (power-down and chopping) added N1 to N5. A review of the fourth landing, rerun from a
 fresh clone with cases of its own, added P1 to P7, and a review of the plan after the signal path
-added Q1 to Q5. The table keeps each finding, its failing case, the fix, and the test or run that
+added Q1 to Q5. V1 comes from the project's own runs after the power-down landing. The table keeps each finding, its failing case, the fix, and the test or run that
 covers it.
 
 .. list-table::
@@ -337,6 +337,12 @@ covers it.
      - Hysteresis in the detector (P5), with the kick re-armed by the detector alone, so it stays
        available whenever the core loses its current.
      - As P5: row ``startup_kick_falls`` and the bias cell's ramp down and back.
+   * - V1
+     - The loop measure took the injected currents' ratio with its sign reversed, reading the gain-1
+       margin about 20° high (105.8° for 87.1° at tt_3v3_27c).
+     - minor
+     - Sign corrected in all three readings.
+     - ``make test-measure``: a known loop with a loaded break.
 
 Planted faults
 --------------

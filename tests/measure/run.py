@@ -69,6 +69,10 @@ CASES = {
         "pm_deg": (51.90, 0.1), "crossover_mhz": (7.8615, 0.02), "cm_pm_rest_deg": (67.64, 0.1),
         "cm_pm_swing_deg": (49.57, 0.1), "cm_pm_deg": (49.57, 0.1), "aux_pm_deg": (72.98, 0.1),
     },
+    "measure_loop_loaded_break.spice": {
+        "pm_deg": (39.76, 0.1), "crossover_mhz": (7.6941, 0.02), "cm_pm_rest_deg": (59.14, 0.1),
+        "cm_pm_swing_deg": (33.30, 0.1), "cm_pm_deg": (33.30, 0.1), "aux_pm_deg": (72.98, 0.1),
+    },
     "measure_loop_reversed.spice": {"pm_deg": None, "cm_pm_deg": (49.57, 0.1), "aux_pm_deg": (72.98, 0.1)},
     "measure_loop_no_aux.spice": {"pm_deg": (51.90, 0.1), "cm_pm_deg": (49.57, 0.1), "aux_pm_deg": None},
     "measure_loop_held_wrong.spice": {
