@@ -18,7 +18,13 @@ mismatch only, so it gave no nominal run, and its row below, with those of stage
 feedback network alone, is from commit baf292d, run the same way with each drawn block's
 configuration extended. Those blocks have not changed since. One run on 0d065fb reached its
 operating point only through ngspice's transient fallback, the loop bench at ss_3v0_85c, whose
-state check then passed; every other operating point converged in ngspice's own analysis.
+state check then passed. Every other operating point converged in ngspice's own analysis.
+
+The loop bench's three rows are from commit 4cda88e, with the power-down devices in, run the same way
+at these six corners and at the three signoff corners (``signoff sim build/crossings.toml loop
+--corner ... --samples 0 -j 8``). There the loop bench took three operating points at
+ff_wcs_3v3_27c and two of three at ss_3v0_85c from the transient fallback, and their state checks
+passed.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -93,29 +99,29 @@ state check then passed; every other operating point converged in ngspice's own 
      - 27.2
      - 40.5
      - 28.9
-   * - Phase margin at gain 1 (°)
+   * - Phase margin at gain 1 (°), commit 4cda88e
      - ≥ 55
-     - 106.5
-     - 105.9
-     - 103.0
-     - 106.4
-     - 105.6
-     - 109.2
-   * - Common-mode loop margin (°)
+     - 89.9
+     - 84.6
+     - 82.9
+     - 88.5
+     - 85.9
+     - 92.0
+   * - Common-mode loop margin (°), commit 4cda88e
      - ≥ 45
-     - 82.6
-     - 80.4
-     - 79.6
-     - 82.7
-     - 80.1
-     - 83.4
-   * - V-to-I loop margin (°)
+     - 80.9
+     - 78.8
+     - 77.9
+     - 81.2
+     - 78.5
+     - 81.8
+   * - V-to-I loop margin (°), commit 4cda88e
      - ≥ 45
      - 72.3
-     - 66.8
+     - 66.9
      - 68.1
      - 70.9
-     - 68.5
+     - 68.6
      - 71.1
    * - rz_ohm (Ω)
      - reported
@@ -314,4 +320,4 @@ With the power-down devices in (commit 7d69824), the model bench was run again a
 ff_3v6_m20c,ff_3v0_85c --samples 0``). At ff, 3.0 V, 85 °C the model now settles in 59.9 ns against
 61.8 ns (3.06 %) and wakes in 0.181 µs against 0.171 µs (5.95 %), so both rows hold there. At ff,
 3.6 V, −20 °C both miss: settling 53.0 ns against 65.0 ns (18.37 %), wake-up 0.136 µs against
-0.182 µs (25.07 %). The crossings' other benches were not rerun on this tree.
+0.182 µs (25.07 %). The crossings' other benches, the loop bench aside, were not rerun on this tree.

@@ -103,7 +103,7 @@ pd is low and bias_ok is back, with cal_done low until it completes.
      - Time
    * - pd rising to pd_analog rising
      - gates only, within 10 ns
-   * - pd_analog rising to bias_ok low and the current settled
+   * - pd_analog rising to bias_ok low
      - within 1 µs
    * - pd falling to pd_analog falling, after cal_done
      - gates only, within 10 ns
@@ -114,10 +114,11 @@ pd is low and bias_ok is back, with cal_done low until it completes.
 
 In the CI run of commit a76b710 (extracted signal path), the part draws 0.365 µA in power-down at
 tt_3v3_27c from avdd, dvdd and the vcm pin together (0.394 and 0.594 µA at ss_3v0_m20c and
-ff_3v6_85c), and the routed logic 0.083 µA more from dvdd. Wake-up takes 0.25, 0.75 and 0.18 µs at
-the three corners, and the offset after wake-up is within 0.1 µV of the offset before power-down in
-every run of the pd bench. With pd pulsed for 0.5 µs in the middle of a calibration, the calibration
-completes and ends within one step of an uninterrupted one at every corner.
+ff_3v6_85c), the mean 1.0 to 1.5 µs after pd rises, still falling, and the routed logic 0.083 µA
+more from dvdd. Wake-up takes 0.25, 0.75 and 0.18 µs at the three corners, and the offset after
+wake-up is within 0.1 µV of the offset before power-down in every run of the pd bench. With pd
+pulsed for 0.5 µs in the middle of a calibration, the calibration completes and ends within one
+step of an uninterrupted one at every corner.
 
 .. image:: wake_up.png
 
@@ -182,7 +183,7 @@ Conditions of use
 Characteristics
 ---------------
 
-.. list-table:: Characteristics, from the CI run of commit a76b710 on 2026-12-26
+.. list-table:: Characteristics, from the CI run of commit a76b710 on 2026-12-26 and, for the loop bench, its run on commit 4cda88e
    :header-rows: 1
 
    * - Figure
@@ -208,25 +209,25 @@ Characteristics
      - ac
    * - Phase margin, gain 1
      - ≥ 55°
-     - 105.8
-     - 109.1
-     - 102.3
+     - 87.1
+     - 91.8
+     - 82.1
      - extracted signal path
-     - loop
+     - loop, run on commit 4cda88e
    * - Common-mode loop margin (worse of rest and ±0.75 V)
      - ≥ 45°
+     - 80.0
      - 81.7
-     - 83.4
-     - 79.3
+     - 77.7
      - extracted signal path
-     - loop
+     - loop, run on commit 4cda88e
    * - V-to-I loop margin
      - ≥ 45°
      - 69.8
      - 71.1
      - 68.1
      - extracted signal path
-     - loop
+     - loop, run on commit 4cda88e
    * - Input noise at 100 kHz, amplifier
      - ≤ 18 nV/√Hz
      - 11.14
@@ -388,7 +389,7 @@ Characteristics
      -
      - routed logic
      - flow
-   * - Current in power-down, avdd + dvdd + vcm pin
+   * - Current in power-down, avdd + dvdd + vcm pin, mean 1.0 to 1.5 µs after pd rises, still falling
      - ≤ 0.8 µA at tt (project row)
      - 0.365
      - 0.394
@@ -738,8 +739,9 @@ add their noise (noise_closed_nv).
 Notes
 -----
 
-- The kit's HV MOS models carry safe-operating-area limits of 3.0 V with the check switched off. No
-  device sees more than avdd, which exceeds 3.0 V at 3.3 and 3.6 V.
+- The kit's HV MOS models carry safe-operating-area limits of 3.0 V with the check switched off.
+  Outside start-up and the wake-up from power-down no device sees more than avdd, which exceeds
+  3.0 V at 3.3 and 3.6 V.
 - bias_ok is taken from the bias cell's detector, the reference current and a supply check, so on a
   slow supply ramp it rises while avdd is still rising (23 µs before the end of a 100 µs ramp at
   tt_3v3_27c). Calibration waits for rst_n as well.
@@ -752,7 +754,9 @@ Notes
   switch cells, at every corner and crossing (startup bench).
 - During start-up the trim DAC's cell nodes rise up to 8.7 V above avdd in simulation, for about
   0.3 µs, while the gate line comes up and the NMOS steering switches cannot pull them down. This
-  exceeds the HV devices' 3.0 V limits and is an open item of the design.
+  exceeds the HV devices' 3.0 V limits and is an open item of the design. The wake-up from
+  power-down lifts them the same way, to 9.1 V with avdd at 3.0 V, 0.45 µs after pd falls (pd bench
+  at ss_3v0_m20c, nominal devices, commit 4cda88e, with the cell nodes saved).
 
 Curves
 ------

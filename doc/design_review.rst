@@ -8,8 +8,8 @@ and waveforms and reran them from a fresh clone, added L1 to L5. A review of the
 from a fresh clone with cases of its own, added M1 to M3, and a review of the plan beyond the
 specification (power-down and chopping) added N1 to N5. A review of the fourth landing, rerun from a
 fresh clone with cases of its own, added P1 to P7, and a review of the plan after the signal path
-added Q1 to Q5. V1 comes from the project's own runs after the power-down landing. The table keeps each finding, its failing case, the fix, and the test or run that
-covers it.
+added Q1 to Q5. V1 and V2 come from the project's own runs after the power-down landing. The table
+keeps each finding, its failing case, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,8 @@ covers it.
    * - Note
      - The kit's HV MOS models carry safe-operating-area limits of 3.0 V with the check switched off.
      - note
-     - No fix in the design; the datasheet states that no device sees more than avdd.
+     - No fix in the design; the datasheet states that outside start-up and wake-up no device sees
+       more than avdd.
      - None; signoff does not judge device voltages.
    * - 7
      - With inp = inn = 0 V until the amplifier is up, the input pair is off, o1 rises to avdd and both
@@ -343,6 +344,12 @@ covers it.
      - minor
      - Sign corrected in all three readings.
      - ``make test-measure``: a known loop with a loaded break.
+   * - V2
+     - The datasheet said that no device sees more than avdd, and that the power-down current settles
+       within 1 µs of pd, though it is still falling then.
+     - minor
+     - Both statements narrowed.
+     - None; documents only.
 
 Planted faults
 --------------

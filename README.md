@@ -36,9 +36,9 @@ flow's from the routed logic.
 | DC gain | ≥ 75 dB | 102.17 | 102.33 | 100.32 | ac |
 | Unity-gain frequency | ≥ 20 MHz | 32.72 | 28.78 | 37.84 | ac |
 | Nulling resistor rz_ohm | reported | 1120 Ω | 1275 Ω | 995 Ω | ac |
-| Phase margin, gain 1 | ≥ 55° | 105.8 | 109.1 | 102.3 | loop |
-| Common-mode loop margin (worse of rest and ±0.75 V) | ≥ 45° | 81.7 | 83.4 | 79.3 | loop |
-| V-to-I loop margin | ≥ 45° | 69.8 | 71.1 | 68.1 | loop |
+| Phase margin, gain 1 | ≥ 55° | 87.1 | 91.8 | 82.1 | loop, commit 4cda88e |
+| Common-mode loop margin (worse of rest and ±0.75 V) | ≥ 45° | 80.0 | 81.7 | 77.7 | loop, commit 4cda88e |
+| V-to-I loop margin | ≥ 45° | 69.8 | 71.1 | 68.1 | loop, commit 4cda88e |
 | Input noise at 100 kHz, amplifier | ≤ 18 nV/√Hz | 11.14 | 10.59 | 11.84 | noise |
 | Input noise at 100 kHz, at the pins | reported | 34.49 | 33.01 | 36.27 | noise |
 | Lone rppd against √(4kTR) | 0.9 to 1.1 (project row) | 1.000 | 1.000 | 1.000 | noise |
@@ -73,7 +73,7 @@ flow's from the routed logic.
 | Routing violations of the logic | 0 | 0 |  |  | flow |
 | Worst setup or hold slack of the logic, slow and fast corners, 5 % derate | ≥ 0 ns | 0.349 slow, 0.116 fast |  |  | flow |
 | Violations of the kit's KLayout deck on the routed logic, density left to the chip | 0 (project row) | 0 |  |  | flow |
-| Current in power-down, avdd + dvdd + vcm pin, transistors | ≤ 0.8 µA at tt (project row; reported elsewhere) | 0.365 | 0.394 | 0.594 | pd |
+| Current in power-down, avdd + dvdd + vcm pin, transistors, mean 1.0 to 1.5 µs after pd rises, still falling | ≤ 0.8 µA at tt (project row; reported elsewhere) | 0.365 | 0.394 | 0.594 | pd |
 | Logic's dvdd current in power-down, report_power, typical library | ≤ 0.2 µA (project row) | 0.083 |  |  | flow |
 | Wake-up from pd falling, output within 0.1 %, 1 V at the pins | ≤ 2 µs (project row) | 0.248 | 0.745 | 0.177 | pd |
 | Input offset after wake-up on the kept code, 10 samples at tt, nominal elsewhere | ≤ 0.5 mV (project row) | 0.119 worst | 0.135 | 0.134 | pd |
@@ -93,10 +93,11 @@ to 8.7 V above avdd in simulation, lifted by the channel charge of the units whi
 switch can pull them down, and one mismatch sample's slow ramp stops there. That is open (design
 failures, signoff/pending).
 
-In power-down the part draws 0.365 µA at tt_3v3_27c from avdd, dvdd and the vcm pin together, and
-the routed logic 0.083 µA more from dvdd with its clock stopped behind the kit's clock gate. Wake-up
-to 0.1 % with 1 V at the pins takes 0.25, 0.75 and 0.18 µs at the three corners, and power-down
-moves the offset on the kept code by less than 0.1 µV in every run. The model's wake-up misses its 15 % row at
+In power-down the part draws 0.365 µA at tt_3v3_27c from avdd, dvdd and the vcm pin together (mean
+1.0 to 1.5 µs after pd rises, still falling), and the routed logic 0.083 µA more from dvdd with its
+clock stopped behind the kit's clock gate. Wake-up to 0.1 % with 1 V at the pins takes 0.25, 0.75
+and 0.18 µs at the three corners, and power-down moves the offset on the kept code by less than
+0.1 µV in every run. The model's wake-up misses its 15 % row at
 ff_3v6_85c (21.5 %), where the transistors' bias and the DAC's V-to-I loop leave a slow 2 mV tail
 that the model lacks. It is pending after three attempts (design failures).
 
@@ -135,8 +136,8 @@ network's own row, the top unary cell's swapped switches by the DAC span, a deco
 the logic bench, pd taken to the analog without the abort flag by the logic bench, the trim DAC's divider left
 closed in power-down by row pd_current, and the drain short of stage1 by LVS.
 
-All figures are from the CI run of commit a76b710 on 2026-12-26 (`HOME=$(mktemp -d) CI=true bash
-.ci/run` on a fresh clone with the specification's folder beside it, which runs `signoff run` on each
+All figures but the loop bench's margins are from the CI run of commit a76b710 on 2026-12-26
+(`HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone with the specification's folder beside it, which runs `signoff run` on each
 configuration in `make -j4 check`; exit 0, 506 tests passed, tatfda SIGNOFF OPEN on the one pending
 row below and every other configuration SIGNOFF PASS). Its 54 min of wall time are not a measure:
 for its first 30 min another CI run, left running by mistake, shared the 8 cores. Its CPU time was
@@ -147,11 +148,12 @@ still takes each of its operating points from a transient (`optran`), because it
 those node sets do not reach, codes 0 and 63 and the outputs on the rails. The benchmarks give the
 cost of each bench. The model's agreement is 1.45, 1.61 and 0.07 % (model 69.75, 101.0 and 62.67 ns
 against the transistors' 68.75, 102.6 and 62.62 ns), and the C_f planted across R_in gives 16.0 to
-29.9 %. The known-offset case of signoff/tatfda_r1.toml (schematics, +1.26 mV on the
-inp device, tt_3v3_27c) gives 0.063 mV after trim. The crossings of the specification's ranges,
-rerun on the segmented trim DAC and, since the power-down devices, only in the model bench at two
-crossings, are in the crossings table, and the records on the model in the
-records. The full table of every row at every corner is written by each signoff run to
+29.9 %. The loop bench's margins are from its run on commit 4cda88e, with the same circuits, at
+the three corners and the six crossings (`signoff sim` of the loop bench with `--samples 0`). The
+known-offset case of signoff/tatfda_r1.toml (schematics, +1.26 mV on the inp device, tt_3v3_27c)
+gives 0.063 mV after trim. The crossings of the specification's ranges, rerun on the segmented trim
+DAC and, since the power-down devices, only in the model bench at two crossings and in the loop
+bench at all six, are in the crossings table, and the records on the model in the records. The full table of every row at every corner is written by each signoff run to
 `build/signoff/tatfda/spec/table.md`. signoff/pending lists what is not met or not built. It holds
 four rows. Three are outside CI and were rerun on this tree: the model's settling (18.37 %) and
 wake-up (25.07 %) agreement at the crossing ff, 3.6 V, −20 °C, and one of three mismatch samples at
