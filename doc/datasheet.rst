@@ -213,21 +213,21 @@ Characteristics
      - 91.8
      - 82.1
      - extracted signal path
-     - loop, run on commit 4cda88e
+     - loop
    * - Common-mode loop margin (worse of rest and ±0.75 V)
      - ≥ 45°
      - 80.0
      - 81.7
      - 77.7
      - extracted signal path
-     - loop, run on commit 4cda88e
+     - loop
    * - V-to-I loop margin
      - ≥ 45°
      - 69.8
      - 71.1
      - 68.1
      - extracted signal path
-     - loop, run on commit 4cda88e
+     - loop
    * - Input noise at 100 kHz, amplifier
      - ≤ 18 nV/√Hz
      - 11.14
@@ -755,8 +755,9 @@ Notes
 - During start-up the trim DAC's cell nodes rise up to 8.7 V above avdd in simulation, for about
   0.3 µs, while the gate line comes up and the NMOS steering switches cannot pull them down. This
   exceeds the HV devices' 3.0 V limits and is an open item of the design. The wake-up from
-  power-down lifts them the same way, to 9.1 V with avdd at 3.0 V, 0.45 µs after pd falls (pd bench
-  at ss_3v0_m20c, nominal devices, commit 4cda88e, with the cell nodes saved).
+  power-down lifts them the same way, to 9.1 V with avdd at 3.0 V, 0.45 µs after pd falls (a copy of
+  the pd bench's run at ss_3v0_m20c with the cell nodes saved, extracted signal path, nominal
+  devices, commit 4cda88e).
 
 Curves
 ------

@@ -36,9 +36,9 @@ flow's from the routed logic.
 | DC gain | ≥ 75 dB | 102.17 | 102.33 | 100.32 | ac |
 | Unity-gain frequency | ≥ 20 MHz | 32.72 | 28.78 | 37.84 | ac |
 | Nulling resistor rz_ohm | reported | 1120 Ω | 1275 Ω | 995 Ω | ac |
-| Phase margin, gain 1 | ≥ 55° | 87.1 | 91.8 | 82.1 | loop, commit 4cda88e |
-| Common-mode loop margin (worse of rest and ±0.75 V) | ≥ 45° | 80.0 | 81.7 | 77.7 | loop, commit 4cda88e |
-| V-to-I loop margin | ≥ 45° | 69.8 | 71.1 | 68.1 | loop, commit 4cda88e |
+| Phase margin, gain 1 | ≥ 55° | 87.1 | 91.8 | 82.1 | loop |
+| Common-mode loop margin (worse of rest and ±0.75 V) | ≥ 45° | 80.0 | 81.7 | 77.7 | loop |
+| V-to-I loop margin | ≥ 45° | 69.8 | 71.1 | 68.1 | loop |
 | Input noise at 100 kHz, amplifier | ≤ 18 nV/√Hz | 11.14 | 10.59 | 11.84 | noise |
 | Input noise at 100 kHz, at the pins | reported | 34.49 | 33.01 | 36.27 | noise |
 | Lone rppd against √(4kTR) | 0.9 to 1.1 (project row) | 1.000 | 1.000 | 1.000 | noise |
@@ -136,29 +136,32 @@ network's own row, the top unary cell's swapped switches by the DAC span, a deco
 the logic bench, pd taken to the analog without the abort flag by the logic bench, the trim DAC's divider left
 closed in power-down by row pd_current, and the drain short of stage1 by LVS.
 
-All figures but the loop bench's margins are from the CI run of commit a76b710 on 2026-12-26
-(`HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone with the specification's folder beside it, which runs `signoff run` on each
-configuration in `make -j4 check`; exit 0, 506 tests passed, tatfda SIGNOFF OPEN on the one pending
+All figures but the loop bench's margins, from its run on commit 4cda88e (`signoff sim` with
+`--samples 0` at each corner and crossing), are from the CI run of commit a76b710 on 2026-12-26
+(`HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone with the specification's folder beside
+it, which runs `signoff run` on each configuration in `make -j4 check`; exit 0, 506 tests passed, tatfda SIGNOFF OPEN on the one pending
 row below and every other configuration SIGNOFF PASS). Its 54 min of wall time are not a measure:
 for its first 30 min another CI run, left running by mistake, shared the 8 cores. Its CPU time was
 227.6 min. The CI run of commit adfb90c, with the same circuits and benches, gave every figure equal
-and spent 36.4 min on the tatfda configuration alone, so a clean run takes about 40 min. Every operating point of the transistor benches converges in ngspice's own
+and spent 36.4 min on the tatfda configuration alone. A clean CI run of commit 976eaa1, with the
+same benches, took 49 min 07 s and 278.8 CPU-minutes on 8 cores, with the ngspice time of every costly bench up
+by about a third against a76b710's (pd 2,910 s against 2,195 s). Every operating point of the transistor benches converges in ngspice's own
 operating-point analysis, from node sets of a converged state. The model bench's closed-loop deck
 still takes each of its operating points from a transient (`optran`), because it visits states that
 those node sets do not reach, codes 0 and 63 and the outputs on the rails. The benchmarks give the
 cost of each bench. The model's agreement is 1.45, 1.61 and 0.07 % (model 69.75, 101.0 and 62.67 ns
 against the transistors' 68.75, 102.6 and 62.62 ns), and the C_f planted across R_in gives 16.0 to
-29.9 %. The loop bench's margins are from its run on commit 4cda88e, with the same circuits, at
-the three corners and the six crossings (`signoff sim` of the loop bench with `--samples 0`). The
-known-offset case of signoff/tatfda_r1.toml (schematics, +1.26 mV on the inp device, tt_3v3_27c)
+29.9 %. The known-offset case of signoff/tatfda_r1.toml (schematics, +1.26 mV on the inp device, tt_3v3_27c)
 gives 0.063 mV after trim. The crossings of the specification's ranges, rerun on the segmented trim
 DAC and, since the power-down devices, only in the model bench at two crossings and in the loop
 bench at all six, are in the crossings table, and the records on the model in the records. The full table of every row at every corner is written by each signoff run to
-`build/signoff/tatfda/spec/table.md`. signoff/pending lists what is not met or not built. It holds
-four rows. Three are outside CI and were rerun on this tree: the model's settling (18.37 %) and
-wake-up (25.07 %) agreement at the crossing ff, 3.6 V, −20 °C, and one of three mismatch samples at
-ss_3v0_m20c whose 100 µs supply ramp stops at 64.74 µs with a time step too small. The fourth is the
-model's wake-up row, 21.46 % at ff_3v6_85c against 15 %, after three attempts.
+`build/signoff/tatfda/spec/table.md`. signoff/pending lists what is not met or not built. In CI
+only the model's wake-up row misses, 21.46 % at ff_3v6_85c against 15 %, after three attempts.
+Three rows are outside CI and were rerun on this tree: the model's settling (18.37 %) and wake-up
+(25.07 %) agreement at the crossing ff, 3.6 V, −20 °C, and one of three mismatch samples at
+ss_3v0_m20c whose 100 µs supply ramp stops at 64.74 µs with a time step too small. The chopping mode
+is not built, and neither are the fixes or tests of the design review's findings M3, N1 to N3, S1 to
+S4 and S6, each with its row.
 
 ## Use
 
