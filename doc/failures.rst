@@ -460,3 +460,13 @@ value left the tail as it was. Two further models were tried: an exponential tai
 fitted to the run's last 2.8 µs (5.65, 16.67 and 24.72 %), and the outputs drawn to their common
 mode at the CMFB's bandwidth between pd falling and bias_ok (8.22, 0.77 and 27.79 %). The first model
 is kept and row model_wake_agreement stays pending with its three attempts.
+
+Loop margins read 20° high
+--------------------------
+The loop bench's double injection took the current ratio as −i(return)/i(gates), while both
+currents are read leaving the injection node, where the ratio is positive. The sign shows only where
+the gates draw current near the crossover, and the input pair's capacitance is comparable there to
+R_in ∥ R_f ∥ C_f, so the gain-1 margin read 105.8, 109.1 and 102.3° for 87.1, 91.8 and 82.1° at
+the three corners (extracted signal path). The measure's known loops broke a 1 Ω source into 1 MΩ
+and never showed it. The sign is corrected in all three readings, and a known loop with a 4.7 kΩ
+return into 1 pF gates is among the measure's tests.
