@@ -143,9 +143,10 @@ it, which runs `signoff run` on each configuration in `make -j4 check`; exit 0, 
 row below and every other configuration SIGNOFF PASS). Its 54 min of wall time are not a measure:
 for its first 30 min another CI run, left running by mistake, shared the 8 cores. Its CPU time was
 227.6 min. The CI run of commit adfb90c, with the same circuits and benches, gave every figure equal
-and spent 36.4 min on the tatfda configuration alone. A clean CI run of commit 976eaa1, with the
-same benches, took 49 min 07 s and 278.8 CPU-minutes on 8 cores, with the ngspice time of every costly bench up
-by about a third against a76b710's (pd 2,910 s against 2,195 s). Every operating point of the transistor benches converges in ngspice's own
+and spent 36.4 min on the tatfda configuration alone. Clean CI runs of commits 976eaa1 and 37c80af, with
+the same benches and equal figures, took 49 min 07 s and 56 min 35 s (278.8 and 330.1 CPU-minutes)
+on 8 cores, with the ngspice time of every costly bench up by a third to a half against a76b710's
+(pd 2,910 and 3,472 s against 2,195 s). Every operating point of the transistor benches converges in ngspice's own
 operating-point analysis, from node sets of a converged state. The model bench's closed-loop deck
 still takes each of its operating points from a transient (`optran`), because it visits states that
 those node sets do not reach, codes 0 and 63 and the outputs on the rails. The benchmarks give the
